@@ -1,0 +1,34 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+ENCODER = build/encoder/soave_encoder.vvp
+
+.PHONY: all build encoder top unit test signoff noise-sweep clean
+
+all: build signoff
+
+build: encoder top
+
+encoder: $(ENCODER)
+
+$(ENCODER): rtl/soave_encoder.sv sim/soave_encoder_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s soave_encoder_cosim -o $@ $^
+
+top: cells/soave.spice
+
+cells/soave.spice: scripts/make_top.py
+	$(PYTHON) scripts/make_top.py
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run signoff/soave.toml
+
+test: build unit signoff
+
+noise-sweep:
+	$(PYTHON) scripts/noise_sweep.py
+
+clean:
+	rm -rf build
