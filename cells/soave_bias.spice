@@ -1,0 +1,25 @@
+.subckt soave_bias VDDA VSSA IBIAS EN ENB VBP
+
+* input switch
+* W 10 um keeps the drop under 20 mV at ss_cold, where body effect lifts its threshold
+XMSWITCH IBIAS EN NDIODE VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* reference diode and mirror
+* 10 uA near moderate inversion, L 1 um for output resistance with a small gate load
+XMDIODE NDIODE NDIODE VSSA VSSA sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* half of the 1:2 mirror, vdsat 0.08 V so it stays saturated with VBP at 0.27 V
+XMMIRROR1 VBP NDIODE VSSA VSSA sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* half of the 1:2 mirror
+XMMIRROR2 VBP NDIODE VSSA VSSA sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* power-down clamp
+* only holds a node with no current, L 0.5 um for low leakage when active
+XMCLAMP NDIODE ENB VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* enable inverter
+* on in power-down, raises 15 clock gates and wiring (150 fF) in about 1 ns
+XMENBP ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* off in power-down, L 0.5 um for leakage, still pulls 150 fF low in 0.6 ns
+XMENBN ENB EN VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends soave_bias
