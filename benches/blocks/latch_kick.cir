@@ -1,0 +1,25 @@
+.include $ROOT/cells/soave_latch.spice
+
+.param cm=0.32 ind=0 refd=0
+
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+ven en 0 {vdd}
+venb enb 0 0
+
+vclk clksrc 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
+rclk clksrc clk 50
+
+* ideal drives, so each source current is the charge drawn by one gate
+vinp inp 0 {cm + ind/2}
+vinn inn 0 {cm - ind/2}
+vrefp refp 0 {cm + refd/2}
+vrefn refn 0 {cm - refd/2}
+
+xlatch vdda vssa inp inn refp refn clk en enb out soave_latch
+cout out 0 5f
+
+.control
+tran 0.02n 300n
+wrdata latch_kick.dat i(vinp) i(vinn) i(vrefp) i(vrefn) v(clk)
+.endc

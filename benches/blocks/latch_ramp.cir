@@ -1,0 +1,34 @@
+.include $ROOT/cells/soave_latch.spice
+
+.param cm=0.32 rin=2k rtap=10k ctap=55f refd=0 start=-24m step=0.5m
+
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+ven en 0 {vdd}
+venb enb 0 0
+
+vclk clksrc 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
+rclk clksrc clk 50
+
+* input difference steps once per clock, while the latch is in reset
+binp inpsrc 0 v={cm} + ({start} + {step}*floor(time/100n))/2
+binn innsrc 0 v={cm} - ({start} + {step}*floor(time/100n))/2
+rinp inpsrc inp {rin}
+rinn innsrc inn {rin}
+cinp inp 0 1p
+cinn inn 0 1p
+
+rrefp refpsrc refp {rtap}
+rrefn refnsrc refn {rtap}
+vrefp refpsrc 0 {cm + refd/2}
+vrefn refnsrc 0 {cm - refd/2}
+crefp refp 0 {ctap}
+crefn refn 0 {ctap}
+
+xlatch vdda vssa inp inn refp refn clk en enb out soave_latch
+cout out 0 5f
+
+.control
+tran 0.1n 9700n
+wrdata latch_ramp.dat v(out)
+.endc

@@ -1,0 +1,29 @@
+.include $ROOT/cells/soave_latch.spice
+
+* powered down, preamplifier outputs and taps pulled to vssa
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+ven en 0 0
+venb enb 0 {vdd}
+
+vclk clksrc 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
+rclk clksrc clk 50
+
+rinp inp 0 2k
+rinn inn 0 2k
+rrefp refp 0 10k
+rrefn refn 0 10k
+cinp inp 0 1p
+cinn inn 0 1p
+crefp refp 0 55f
+crefn refn 0 55f
+
+xlatch vdda vssa inp inn refp refn clk en enb out soave_latch
+cout out 0 5f
+
+.control
+tran 0.1n 1200n
+meas tran i_sleep avg i(vdda) from=200n to=1200n
+let i_sleep_na = -i_sleep*1e9
+print i_sleep_na
+.endc

@@ -1,0 +1,22 @@
+soave convert: 128-clock ramp from -60 to +60 mV after ready
+.include fixture.spice
+.include ../cells/soave.spice
+
+* the macro with its encoder
+xdut vdda 0 vddd 0 vin vref ibias clk en rst_n code0 code1 code2 code3 ready soave
+
+vclk_source clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
+ven en 0 {vdd}
+vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
+
+* ramp starts once ready is high, 1.2 us after start
+vin_source vin_s 0 pwl(0 0.54 1.2u 0.54 14.0u 0.66 14.5u 0.66)
+
+.control
+save v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s)
+tran 0.5n 14.3u
+let input = v(vin_s) - 0.6
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) input
+.endc

@@ -1,0 +1,46 @@
+soave headroom: operating points across the window
+.include fixture.spice
+.include ../cells/soave.spice
+
+* the analog macro; the encoder runs in transients alone
+xdut vdda 0 vin vref ibias clk en t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 soave_analog
+
+vclk_source clk_s 0 {vdd}
+ven en 0 {vdd}
+vin_source vin_s 0 0.56
+
+* simulation temperature as a node, for the outer thresholds
+btemperature celsius 0 v = temper
+rtemperature celsius 0 1meg
+
+* tail at -40 and +40 mV
+.control
+op
+let tail = v(vdda) - v(xdut.xpreamp.tail)
+set tail_low = "$&tail"
+alter vin_source dc = 0.64
+op
+let tail = v(vdda) - v(xdut.xpreamp.tail)
+let tail_v = min(tail, $tail_low)
+let midpoint_less_cm_mv = (v(xdut.t0) - (v(xdut.outp) + v(xdut.outn)) / 2) * 1e3
+print tail_v midpoint_less_cm_mv
+
+* pair at the outer thresholds and a little past, which move with absolute temperature
+let outer = 40m * (v(celsius) + 273.15) / 300.15
+set outer = "$&outer"
+let level = 0.6 - $outer
+alter vin_source dc = $&level
+op
+let pair = min(v(xdut.xpreamp.tail) - v(xdut.outp), v(xdut.xpreamp.tail) - v(xdut.outn))
+let margin = min(v(xdut.xpreamp.tail) - v(xdut.outn) - @m.xdut.xpreamp.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat], v(xdut.xpreamp.tail) - v(xdut.outp) - @m.xdut.xpreamp.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+set pair_low = "$&pair"
+set margin_low = "$&margin"
+let level = 0.6 + $outer
+alter vin_source dc = $&level
+op
+let pair = min(v(xdut.xpreamp.tail) - v(xdut.outp), v(xdut.xpreamp.tail) - v(xdut.outn))
+let margin = min(v(xdut.xpreamp.tail) - v(xdut.outn) - @m.xdut.xpreamp.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat], v(xdut.xpreamp.tail) - v(xdut.outp) - @m.xdut.xpreamp.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_vsd_v = min(pair, $pair_low)
+let pair_margin_v = min(margin, $margin_low)
+print pair_vsd_v pair_margin_v
+.endc

@@ -1,0 +1,19 @@
+soave power: converting at -2.5 mV, mean over 10 clocks
+.include fixture.spice
+.include ../cells/soave.spice
+
+* the macro with its encoder
+xdut vdda 0 vddd 0 vin vref ibias clk en rst_n code0 code1 code2 code3 ready soave
+
+vclk_source clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
+ven en 0 {vdd}
+vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
+vin_source vin_s 0 0.5975
+
+.control
+save v(clk) i(vvdda)
+tran 0.5n 2.5u
+meas tran i_avg avg i(vvdda) from=1.5u to=2.5u
+let i_vdda_ma = -i_avg * 1e3
+print i_vdda_ma
+.endc

@@ -1,0 +1,24 @@
+soave ramp: 256 clocks over +-48 mV scaled by absolute temperature
+.include fixture.spice
+.include ../cells/soave.spice
+
+* the macro with its encoder
+xdut vdda 0 vddd 0 vin vref ibias clk en rst_n code0 code1 code2 code3 ready soave
+
+vclk_source clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
+ven en 0 {vdd}
+vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
+
+* the span follows the lsb, which grows with absolute temperature
+.param ramp_start = 1.2u
+.param ramp_time = 25.6u
+bin_source vin_s 0 v = 0.6 + 48m * (temper + 273.15) / 300.15 * (2 * min(max(time - ramp_start, 0), ramp_time) / ramp_time - 1)
+
+.control
+save v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s)
+tran 0.5n 27.1u
+let input = v(vin_s) - 0.6
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) input
+.endc

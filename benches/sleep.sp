@@ -1,0 +1,19 @@
+soave sleep: en low with the clock running, mean over 10 clocks after 1 us
+.include fixture.spice
+.include ../cells/soave.spice
+
+* the macro with its encoder
+xdut vdda 0 vddd 0 vin vref ibias clk en rst_n code0 code1 code2 code3 ready soave
+
+vclk_source clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
+ven en 0 0
+vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
+vin_source vin_s 0 0.5975
+
+.control
+save v(clk) i(vvdda) i(vgenerator)
+tran 0.5n 2u
+meas tran i_avg avg i(vvdda) from=1u to=2u
+let i_vdda_ua = -i_avg * 1e6
+print i_vdda_ua
+.endc

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's curves from a finished signoff run: the tt ramp's transfer and the tt input noise."""
+
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from soave import codes, noise  # noqa: E402
+
+
+def transfer(run, path):
+    taken = codes.ready_samples(codes.read_table(run / "ramp" / "tt" / "codes.txt"), 1.8)
+    inputs = [sample[3] * 1e3 for sample in taken]
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    axes.step(inputs, [sample[1] for sample in taken], where="post", color="tab:blue", label="transistors, tt")
+    ideal = [max(-8, min(7, math.floor(value / 5))) for value in inputs]
+    axes.plot(inputs, ideal, color="0.6", linewidth=0.8, linestyle="--", label="ideal, 5 mV")
+    axes.set_xlabel("VIN - VREF (mV)")
+    axes.set_ylabel("CODE")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def spectrum(run, path):
+    freq, density = noise.read_spectrum(run / "noise" / "tt" / "middle.txt")
+    floor = (noise.source_noise(600, 27, (0, 1)) ** 0.5) * 1e9
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    axes.semilogx(freq, [value * 1e9 for value in density], color="tab:blue", label="input-referred, tt")
+    axes.axhline(floor, color="0.6", linestyle="--", linewidth=0.8, label="600 ohm alone")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise (nV/sqrt(Hz))")
+    axes.set_ylim(0, None)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "soave" / "spec"
+    transfer(run, ROOT / "doc" / "transfer_tt.png")
+    spectrum(run, ROOT / "doc" / "noise_tt.png")
+
+
+if __name__ == "__main__":
+    main()
