@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading it against the specification and the kit's model
+parameters and working each case through by hand. A second reading of the plan added S1. Each finding is listed
+with its failing case, its severity, the fix and the testbench or run that covers it. A serious finding is closed
+only by a run that shows it fixed.
+
+The second reading also held that the offset search would redraw the mismatch sample at every reset. A run of one
+mismatched device at seeds 3 and 7 gave the same drain current before and after reset, and after alterparam with
+reset, so ngspice keeps the sample and that case did not hold. The offset bench alters only its input source all
+the same, and repeats both ends of its final bracket in every sample (row offset_search_repeats).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff_hot the LSB grows by about a third and compression adds 8%, so a fixed ±48 mV ramp misses the outer
+       transitions, while at ss_cold its step is too coarse.
+     - serious
+     - The ramp spans ±48 mV x T / 300.15 K over 256 clocks. The extractor exits non-zero unless it finds all 15
+       transitions with both end codes reached.
+     - ramp bench at every corner; extractor tests with a ramp short of an end code
+   * - R2
+     - With EN low, shorting the IBIAS diode to VSSA lets the chip's 10 uA flow on (11.5 uA against 2 uA).
+     - serious
+     - A series switch opens IBIAS in power-down and the diode's gate is held at VSSA. Every testbench feeds IBIAS
+       from a PMOS mirror on VDDA, so both current rows count it.
+     - sleep bench at ff_hot, power bench at tt, planted fault with the series switch held closed
+   * - R3
+     - Minimum-length PMOS devices that are off in power-down leak about 80 nA for each latch at ff, 1.98 V, 125 C.
+     - serious
+     - Every PMOS that is off in power-down has L of 0.5 um or more.
+     - sleep bench at ff_hot
+   * - R4
+     - With the pair's well on VDDA the body effect costs the tail its 0.3 V at ss, -40 C, 1.62 V.
+     - serious
+     - The pair sits in its own n-well tied to its common source. The tail is judged at +40 mV.
+     - headroom bench at ss_cold
+   * - R5
+     - The lvt pair's threshold falls by about 0.35 V from slow and cold to fast and hot, so a 0.45 V output common
+       mode pushes the pair out of saturation at the outer thresholds.
+     - serious
+     - Output common mode ID x RL = 8 / (gm/ID), about 0.32 V, with gm/ID of 24 or more at tt. Not reached: the
+       lvt pair reaches gm/ID of 16.6 at the width that the noise sweep keeps, so the common mode is 0.54 V.
+     - headroom bench (pair_margin_v, row pair_saturation) at every corner; crossing run at ff, 125 C, high
+       resistors, which still fails (see S1)
+   * - R6
+     - READY rose on the eleventh clock edge (1.1 us) while the wake bench never read it.
+     - serious
+     - READY rises on the tenth rising edge at which EN is registered high, counting the registering edge.
+     - wake bench (ready_ns); the encoder's own bench is not built yet
+   * - R7
+     - A bare tap kicks about 170 mV at evaluation against 70 mV on the outputs, which shrinks the thresholds.
+     - serious
+     - Each tap is decoupled to VSSA with a kit capacitor sized for the same kick in millivolts.
+     - ramp bench (dnl_lsb); the model's threshold scale is not built yet
+   * - R8
+     - At +2.5 mV the correct code is 0, the reset value, so a frozen converter could pass the wake bench.
+     - minor
+     - Convert at +20 mV, power down, and wake at -2.5 mV (code -1).
+     - wake bench
+   * - R9
+     - The tail and the ladder source sit 0.8 V apart in drain voltage, which moves the ladder current by 6 to 12%.
+     - minor
+     - Both use L of 2 um.
+     - headroom bench (midpoint_less_cm_mv)
+   * - R10
+     - The preamplifier's noise alone misses the outer taps' noise.
+     - minor
+     - nf_db is taken at the middle comparator, and nf_outer_db at the outer one is printed beside it.
+     - noise bench
+   * - R11
+     - The encoder had no supply pins, so its leakage would land on VDDA unseen.
+     - minor
+     - The encoder has VDDD and VSSD.
+     - the encoder's flow and its power report are not built yet
+   * - R12
+     - The offset budget held only above geometry floors that the noise rule does not guarantee.
+     - minor
+     - Pair WL of 370 um2 or more, RL width of 2 um or more.
+     - offset mismatch run (30 samples at tt)
+   * - R13
+     - A kit resistor as the 600 ohm source moves the noise figure by ±0.4 dB at the resistor corners.
+     - minor
+     - The testbench's 600 ohm is an ideal resistor.
+     - noise integrator tests (0 dB and 3.01 dB)
+   * - R14
+     - The run-time plan left out the convert bench, the model's transistor ramp and the planted faults.
+     - minor
+     - Clock counts and saved nodes are kept to what each bench measures.
+     - CI run time, recorded at each landing
+   * - S1
+     - A wide pair found by the noise sweep can leave saturation at the lower outer threshold at ff, 125 C with high
+       resistors, which the shorter benches do not judge.
+     - serious
+     - Open. The sweep is taken at L = 1.5 um. The pair's saturation margin at the outer thresholds is a row of its
+       own (pair_saturation) at every corner, where it holds, but at the crossing it is -0.065 V, because the
+       output common mode sits at 0.54 V instead of 0.32 V (gm/ID of 16.6 instead of 24).
+     - headroom bench (pair_margin_v, row pair_saturation); crossing run at ff, 125 C, high resistors, listed
+       as pending

@@ -1,0 +1,131 @@
+Input pair width sweep
+======================
+
+The preamplifier's input pair (pfet_01v8_lvt, L = 1.5 um) is sized by its noise against the 600 ohm source. At the
+320 uA tail and the tt corner (27 C) the width of each pair device is swept in ngspice .noise, and at every width the
+load length is trimmed so that the differential gain stays at 8 with the pair's own gm and gds. The testbench loads
+each output with 1 pF for the latch row and its wiring, drives VIN through an ideal 600 ohm from an AC source at
+0.6 V, drives VREF through 10 ohm from 0.6 V and sinks 20 uA from VBP with an ideal source. The input-referred
+spectrum of OUTP - OUTN, flicker noise included, is integrated from 100 kHz to 10 MHz by the project's integrator,
+and the noise figure is taken against 4kT x 600 ohm x 9.9 MHz at 27 C.
+
+The table, plot and this section's figures are made by::
+
+   python3 scripts/noise_sweep.py
+
+which is run from the top of the checkout (make target ``noise-sweep``). It writes ``doc/noise_sweep.csv`` and
+``doc/noise_sweep.png`` and keeps its ngspice runs in ``build/noise_sweep``.
+
+.. image:: noise_sweep.png
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - W (um)
+     - W x L (um2)
+     - RL length (um)
+     - gm/ID (1/V)
+     - Noise figure (dB)
+   * - 800
+     - 1200
+     - 24.35
+     - 13.35
+     - 4.13
+   * - 1200
+     - 1800
+     - 22.25
+     - 14.55
+     - 3.80
+   * - 1600
+     - 2400
+     - 21.13
+     - 15.32
+     - 3.59
+   * - 2000
+     - 3000
+     - 20.41
+     - 15.86
+     - 3.46
+   * - 2400
+     - 3600
+     - 19.92
+     - 16.27
+     - 3.36
+   * - **2800**
+     - **4200**
+     - **19.56**
+     - **16.59**
+     - **3.30**
+   * - 3200
+     - 4800
+     - 19.28
+     - 16.85
+     - 3.26
+   * - 4000
+     - 6000
+     - 18.87
+     - 17.25
+     - 3.23
+   * - 4800
+     - 7200
+     - 18.58
+     - 17.56
+     - 3.25
+   * - 6400
+     - 9600
+     - 18.18
+     - 18.00
+     - 3.39
+   * - 8000
+     - 12000
+     - 17.90
+     - 18.33
+     - 3.63
+   * - 11200
+     - 16800
+     - 17.50
+     - 18.80
+     - 4.24
+   * - 16000
+     - 24000
+     - 17.07
+     - 19.31
+     - 5.17
+
+The lowest noise figure is 3.23 dB at W = 4000 um, and the smallest width within 0.1 dB of it is W = 2800 um
+(3.30 dB), which is the width kept in the cell. Its gate area of 4200 um2 for each device is well above the
+370 um2 that the offset budget needs, so the area floor does not bind. The loads come out at w = 2 um,
+l = 19.56 um. The sweep's cell carries the 2 pF load capacitors of each output, and the testbench adds 1 pF for
+the latch row and its wiring.
+
+Closed-form optimum
+-------------------
+
+Structured Electronic Design (CS stage, noise optimization with a resistive source, book example 5.10) scales the
+width together with the drain current so that the inversion coefficient stays fixed. The stage's gm then grows in
+proportion to W while fT stays constant, and the integrated source-referred noise over the band is lowest at
+
+.. math::
+
+   W_{opt} = W_0 \frac{f_T}{g_{m0} R_s f_{rms}}, \qquad
+   f_{rms} = \sqrt{\frac{f_{max}^3 - f_{min}^3}{3 (f_{max} - f_{min})}}
+
+which is the width whose gate capacitance equals 1 / (2 pi R_s f_rms). For this band f_rms = 5.80 MHz. At the kept
+width the .op gives gm/ID = 16.6 (moderate inversion, an inversion coefficient near 0.9), gm = 2.7 mS and
+fT = 40.7 MHz, so W_opt = 12 400 um, four and a half times the kept width. The sweep gives about 4.4 dB near that
+width.
+
+The two differ for the following reasons. The sweep holds the tail current at 320 uA, so a wider pair moves into
+weak inversion, and its gm/ID rises only from 16 to 19 while the gate capacitance grows in proportion to the width.
+The capacitive term therefore overtakes the falling thermal term well before the book's optimum, which assumes the
+current grows with the width. In a differential pair the source sees the two gates in series and the voltage noise
+of both devices, which would double the formula's width rather than explain a smaller one. The model's cgg also
+contains overlap and fringe capacitance that carries no gm. Beyond that, the tail's noise reaches the output
+because VIN and VREF see 600 ohm and 10 ohm, so the gate capacitance couples the tail node's noise into VIN
+unequally, and this path grows with the width. The load resistors add about 85 ohm at the input whatever the
+width, and flicker noise, which falls with gate area, pushes the optimum up only slightly. With
+about 4 pF on each output the load pole sits near 11 MHz, at the top of the band, where it filters the signal
+and the amplifier's noise alike.
