@@ -4,7 +4,7 @@ SOAVE datasheet
 SOAVE is a 4-bit windowed flash ADC for the digital voltage loop of a buck controller. It codes VIN - VREF at
 10 MS/s as a signed code from -8 to +7 with a 5 mV LSB, centred on the 0.6 V reference. The macro is built in
 SKY130 on 1.8 V devices. Every figure on this page comes from the schematic netlists with estimated wire loads,
-in the signoff run of commit a4881e4 made by ``bash .ci/run`` on 2026-12-25, unless a line names another run.
+in the signoff run of commit bfc5d8d made by ``bash .ci/run`` on 2026-12-25, unless a line names another run.
 
 Operating conditions
 --------------------

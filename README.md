@@ -27,8 +27,8 @@ complement code on the rising edge. READY rises on the tenth rising edge at whic
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/soave.toml` of commit a4881e4, run by `bash .ci/run` in a
-fresh clone on 2026-12-25 on 8 cores (12 min 48 s). Every block was simulated from its schematic netlist with
+Every figure below comes from one `signoff run signoff/soave.toml` of commit bfc5d8d, run by `bash .ci/run` in a
+fresh clone on 2026-12-25 on 8 cores (13 min 19 s). Every block was simulated from its schematic netlist with
 estimated wire loads, because no block is drawn yet. A row is met where every corner it names meets its limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -99,4 +99,4 @@ prints. It also needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 and the 
 | `make noise-sweep` | the width sweep of the input pair (doc/noise_sweep.rst) |
 | `python3 -m soave.kit benches/blocks/NAME.cir [tt, ss_cold or ff_hot]` | one block bench at one corner |
 
-On a fresh machine, `bash .ci/run` installs what the project uses and runs `make test`.
+On a fresh machine, `bash .ci/run` installs what the project uses (make, pytest, and matplotlib for the noise sweep and the datasheet plots) and runs `make test`.
