@@ -23,7 +23,7 @@ XRTM5 TM5 TM6 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRTM6 TM6 TM7 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
 
 * return resistor RB
-* 21 string units put T0 at 28 units, 0.55 V at 40 uA, the preamplifier's output common mode at tt
+* 11 string units put T0 at 18 units, 0.36 V at 40 uA, the preamplifier's output common mode at tt
 XRBOTTOM1 TM7 BOTTOM1 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRBOTTOM2 BOTTOM1 BOTTOM2 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRBOTTOM3 BOTTOM2 BOTTOM3 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
@@ -34,17 +34,7 @@ XRBOTTOM7 BOTTOM6 BOTTOM7 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRBOTTOM8 BOTTOM7 BOTTOM8 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRBOTTOM9 BOTTOM8 BOTTOM9 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRBOTTOM10 BOTTOM9 BOTTOM10 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRBOTTOM11 BOTTOM10 BOTTOM11 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRBOTTOM12 BOTTOM11 BOTTOM12 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRBOTTOM13 BOTTOM12 BOTTOM13 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRBOTTOM14 BOTTOM13 BOTTOM14 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRBOTTOM15 BOTTOM14 BOTTOM15 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRBOTTOM16 BOTTOM15 BOTTOM16 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRBOTTOM17 BOTTOM16 BOTTOM17 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRBOTTOM18 BOTTOM17 BOTTOM18 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRBOTTOM19 BOTTOM18 BOTTOM19 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRBOTTOM20 BOTTOM19 BOTTOM20 VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRBOTTOM21 BOTTOM20 VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRBOTTOM11 BOTTOM10 VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=3.13
 
 * tap decoupling
 * a tap carries two latch inputs and an output fifteen, so each tap is sized for the outputs' kick in mV,

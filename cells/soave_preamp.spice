@@ -2,15 +2,35 @@
 * junctions: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um x nf)
 
 * input pair, own n-well on its common source
-* W 2800 from the noise sweep, L 1.5 for VSG at ff 125 C and gm/gds above 8, gm/id 16.6 at 160 uA
-XINN OUTN VIN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1.5 W=2800 nf=280 ad=812.0 as=812.0 pd=5762.4 ps=5762.4
+* W 3200 from the noise sweep, L 1.5 for VSG at ff 125 C and gm/gds above 8, gm/id 16.8 at 160 uA
+XINN OUTN VIN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1.5 W=3200 nf=320 ad=928.0 as=928.0 pd=6585.6 ps=6585.6
 * matched to XINN, drains into OUTP so that OUTP - OUTN follows VIN - VREF
-XINP OUTP VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1.5 W=2800 nf=280 ad=812.0 as=812.0 pd=5762.4 ps=5762.4
+XINP OUTP VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1.5 W=3200 nf=320 ad=928.0 as=928.0 pd=6585.6 ps=6585.6
 
-* loads, 3.4 kohm at tt for gain 8 against the pair's gm and gds, w 2 for matching
-XRLP OUTP VSSA VSSA sky130_fd_pr__res_high_po w=2 l=19.56
+* loads, 3.3 kohm at tt for gain 8 against the pair's gm and the pair's and sinks' output conductance, w 2 for matching
+XRLP OUTP VSSA VSSA sky130_fd_pr__res_high_po w=2 l=19.44
 * matched to XRLP
-XRLN OUTN VSSA VSSA sky130_fd_pr__res_high_po w=2 l=19.56
+XRLN OUTN VSSA VSSA sky130_fd_pr__res_high_po w=2 l=19.44
+
+* current sinks (R5, S1), which take a third of the pair current past the loads, so that the output common mode
+* sits at 0.36 V at tt, not 0.54 V, while RL alone sets the gain; W/L 2 at L 4 in units of 8 by 4, vdsat near
+* 0.13 V at tt, so that sink and degeneration need about 0.21 V and the pair keeps saturation at ff, 125 C, high
+* resistors
+XSINKP OUTP VSINK SRCP VSSA sky130_fd_pr__nfet_01v8 L=4 W=112 nf=14 ad=32.48 as=32.48 pd=232.12 ps=232.12
+* matched to XSINKP
+XSINKN OUTN VSINK SRCN VSSA sky130_fd_pr__nfet_01v8 L=4 W=112 nf=14 ad=32.48 as=32.48 pd=232.12 ps=232.12
+* degeneration, 1.6 kohm and 85 mV with gm Rs near 1.1, so that the sinks cost 0.4 dB of noise figure where bare
+* sinks cost 1.5 dB; the same material as RL, so the drop follows the common mode over corners
+XRSP SRCP VSSA VSSA sky130_fd_pr__res_high_po w=2 l=9.2
+* matched to XRSP
+XRSN SRCN VSSA VSSA sky130_fd_pr__res_high_po w=2 l=9.2
+* sink diode, 5 units against 14, so each sink takes 2.8 x 20 uA less its lower drain voltage, about 53 uA
+XSDIODE VSINK VSINK SRCD VSSA sky130_fd_pr__nfet_01v8 L=4 W=40 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
+* 2.8 times XRSP, so the diode sees the sinks' 85 mV drop
+XRSD SRCD VSSA VSSA sky130_fd_pr__res_high_po w=2 l=25.8
+* sink feed, one tail unit behind the noise filter, so the sinks follow the tail; with EN low it is off and the
+* diode holds VSINK near VSSA on its own leakage
+XSFEED VSINK VBT VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * reference diode, one 20 uA unit, L 2 to match the ladder source
 XDIODE VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -47,10 +47,12 @@ the same, and repeats both ends of its final bracket in every sample (row offset
      - The lvt pair's threshold falls by about 0.35 V from slow and cold to fast and hot, so a 0.45 V output common
        mode pushes the pair out of saturation at the outer thresholds.
      - serious
-     - Output common mode ID x RL = 8 / (gm/ID), about 0.32 V, with gm/ID of 24 or more at tt. Not reached: the
-       lvt pair reaches gm/ID of 16.6 at the width that the noise sweep keeps, so the common mode is 0.54 V.
-     - headroom bench (pair_margin_v, row pair_saturation) at every corner; crossing run at ff, 125 C, high
-       resistors, which still fails (see S1)
+     - The plan's fix, gm/ID of 24 or more so that ID x RL = 8 / (gm/ID) is about 0.32 V, is out of reach: the
+       lvt pair reaches gm/ID of 16.8 at the width that the noise sweep keeps, which would put the common mode at
+       0.54 V. Degenerated NMOS sinks take a third of the pair current past the loads instead, so the common mode
+       is 0.36 V at tt while RL still sets the gain.
+     - headroom bench (pair_margin_v, row pair_saturation) at every corner, including ff, 125 C, high resistors
+       (see S1)
    * - R6
      - READY rose on the eleventh clock edge (1.1 us) while the wake bench never read it.
      - serious
@@ -100,8 +102,8 @@ the same, and repeats both ends of its final bracket in every sample (row offset
      - A wide pair found by the noise sweep can leave saturation at the lower outer threshold at ff, 125 C with high
        resistors, which the shorter benches do not judge.
      - serious
-     - Open. The sweep is taken at L = 1.5 um. The pair's saturation margin at the outer thresholds is a row of its
-       own (pair_saturation) at every corner, where it holds, but at the crossing it is -0.065 V, because the
-       output common mode sits at 0.54 V instead of 0.32 V (gm/ID of 16.6 instead of 24).
-     - headroom bench (pair_margin_v, row pair_saturation); crossing run at ff, 125 C, high resistors, listed
-       as pending
+     - The case held: with the loads alone the margin there was -0.065 V and the ramp never reached code +7.
+       The sweep is taken at L = 1.5 um, and the output common mode is lowered by degenerated NMOS sinks (R5).
+       ff, 1.98 V, 125 C with high resistors is a corner of the project's configuration, so every row that runs
+       at all corners, pair_saturation and the ramp among them, is judged there.
+     - headroom bench (pair_margin_v, row pair_saturation) and ramp bench (dnl_lsb) at the corner ff_hot_rhigh

@@ -3,7 +3,9 @@ Input pair width sweep
 
 The preamplifier's input pair (pfet_01v8_lvt, L = 1.5 um) is sized by its noise against the 600 ohm source. At the
 320 uA tail and the tt corner (27 C) the width of each pair device is swept in ngspice .noise, and at every width the
-load length is trimmed so that the differential gain stays at 8 with the pair's own gm and gds. The testbench loads
+load length is trimmed so that the differential gain stays at 8: the load carries the pair current less the
+current of the output sinks, and the gain measured by .tf gives the output conductance of the pair and the sinks
+beside the load. The sinks and their degeneration are part of the swept cell. The testbench loads
 each output with 1 pF for the latch row and its wiring, drives VIN through an ideal 600 ohm from an AC source at
 0.6 V, drives VREF through 10 ohm from 0.6 V and sinks 20 uA from VBP with an ideal source. The input-referred
 spectrum of OUTP - OUTN, flicker noise included, is integrated from 100 kHz to 10 MHz by the project's integrator,
@@ -32,74 +34,78 @@ Results
    * - 800
      - 1200
      - 24.35
-     - 13.35
-     - 4.13
+     - 13.32
+     - 4.72
    * - 1200
      - 1800
-     - 22.25
-     - 14.55
-     - 3.80
+     - 22.34
+     - 14.50
+     - 4.33
    * - 1600
      - 2400
-     - 21.13
-     - 15.32
-     - 3.59
+     - 21.25
+     - 15.25
+     - 4.09
    * - 2000
      - 3000
-     - 20.41
-     - 15.86
-     - 3.46
+     - 20.56
+     - 15.79
+     - 3.93
    * - 2400
      - 3600
-     - 19.92
-     - 16.27
-     - 3.36
-   * - **2800**
-     - **4200**
-     - **19.56**
-     - **16.59**
-     - **3.30**
-   * - 3200
-     - 4800
-     - 19.28
-     - 16.85
-     - 3.26
+     - 20.08
+     - 16.19
+     - 3.82
+   * - 2800
+     - 4200
+     - 19.72
+     - 16.50
+     - 3.74
+   * - **3200**
+     - **4800**
+     - **19.44**
+     - **16.76**
+     - **3.69**
    * - 4000
      - 6000
-     - 18.87
-     - 17.25
-     - 3.23
+     - 19.04
+     - 17.16
+     - 3.63
    * - 4800
      - 7200
-     - 18.58
-     - 17.56
-     - 3.25
+     - 18.74
+     - 17.47
+     - 3.62
    * - 6400
      - 9600
-     - 18.18
-     - 18.00
-     - 3.39
+     - 18.33
+     - 17.92
+     - 3.69
    * - 8000
      - 12000
-     - 17.90
-     - 18.33
-     - 3.63
+     - 18.03
+     - 18.25
+     - 3.85
    * - 11200
      - 16800
-     - 17.50
-     - 18.80
-     - 4.24
+     - 17.61
+     - 18.74
+     - 4.30
    * - 16000
      - 24000
-     - 17.07
-     - 19.31
-     - 5.17
+     - 17.16
+     - 19.27
+     - 5.05
 
-The lowest noise figure is 3.23 dB at W = 4000 um, and the smallest width within 0.1 dB of it is W = 2800 um
-(3.30 dB), which is the width kept in the cell. Its gate area of 4200 um2 for each device is well above the
+The lowest noise figure is 3.62 dB at W = 4800 um, and the smallest width within 0.1 dB of it is W = 3200 um
+(3.69 dB), which is the width kept in the cell. Its gate area of 4800 um2 for each device is well above the
 370 um2 that the offset budget needs, so the area floor does not bind. The loads come out at w = 2 um,
-l = 19.56 um. The sweep's cell carries the 2 pF load capacitors of each output, and the testbench adds 1 pF for
+l = 19.44 um. The sweep's cell carries the 4 pF load capacitors of each output, and the testbench adds 1 pF for
 the latch row and its wiring.
+
+Before the output sinks were added the same sweep kept 2800 um at 3.30 dB, with its lowest point of 3.23 dB at
+4000 um. The sinks add a noise floor that does not depend on the width, which flattens the curve, so the 0.1 dB
+rule now lands one step wider.
 
 Closed-form optimum
 -------------------
@@ -114,9 +120,8 @@ proportion to W while fT stays constant, and the integrated source-referred nois
    f_{rms} = \sqrt{\frac{f_{max}^3 - f_{min}^3}{3 (f_{max} - f_{min})}}
 
 which is the width whose gate capacitance equals 1 / (2 pi R_s f_rms). For this band f_rms = 5.80 MHz. At the kept
-width the .op gives gm/ID = 16.6 (moderate inversion, an inversion coefficient near 0.9), gm = 2.7 mS and
-fT = 40.7 MHz, so W_opt = 12 400 um, four and a half times the kept width. The sweep gives about 4.4 dB near that
-width.
+width the .op gives gm/ID = 16.8 (moderate inversion, an inversion coefficient near 0.9), gm = 2.7 mS and
+fT = 36.8 MHz, so W_opt = 12 700 um, four times the kept width. The sweep gives about 4.3 dB near that width.
 
 The two differ for the following reasons. The sweep holds the tail current at 320 uA, so a wider pair moves into
 weak inversion, and its gm/ID rises only from 16 to 19 while the gate capacitance grows in proportion to the width.
@@ -125,7 +130,7 @@ current grows with the width. In a differential pair the source sees the two gat
 of both devices, which would double the formula's width rather than explain a smaller one. The model's cgg also
 contains overlap and fringe capacitance that carries no gm. Beyond that, the tail's noise reaches the output
 because VIN and VREF see 600 ohm and 10 ohm, so the gate capacitance couples the tail node's noise into VIN
-unequally, and this path grows with the width. The load resistors add about 85 ohm at the input whatever the
-width, and flicker noise, which falls with gate area, pushes the optimum up only slightly. With
+unequally, and this path grows with the width. The load resistors add about 85 ohm at the input and the
+degenerated sinks about 140 ohm (3.30 against 3.74 dB at 2800 um) whatever the width, and flicker noise, which falls with gate area, pushes the optimum up only slightly. With
 about 4 pF on each output the load pole sits near 11 MHz, at the top of the band, where it filters the signal
 and the amplifier's noise alike.

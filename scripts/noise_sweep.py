@@ -66,19 +66,23 @@ def run_point(text, width, rl_length, corner, tag):
     cell.write_text(variant(text, width, rl_length))
     body = BENCH.read_text().replace("$ROOT/cells/soave_preamp.spice", str(cell))
     values = printed(kit.run(body, FOLDER, f"noise_{tag}", **corner))
-    missing = {"pair_gm", "pair_gds", "pair_id", "pair_cgg", "out_p"} - set(values)
+    missing = {"pair_gm", "pair_id", "pair_cgg", "sink_id", "out_p", "gain"} - set(values)
     if missing:
         raise kit.SimulationError(f"noise bench printed no {sorted(missing)} at W = {width}")
     return values
 
 
 def sweep_point(text, width, corner):
-    """Hold the gain at 8 by trimming the load length, then integrate the input noise."""
+    """Hold the gain at 8 by trimming the load length, then integrate the input noise.
+
+    The load carries the pair current less the sink current; the measured gain gives the output conductance
+    of the pair and the sinks beside the load, gm / gain - 1 / RL."""
     rl_length = load_length(text)
     for _ in range(4):
         values = run_point(text, width, rl_length, corner, str(width))
-        load_now = values["out_p"] / values["pair_id"]
-        load_goal = 1 / (values["pair_gm"] / GAIN - values["pair_gds"])
+        load_now = values["out_p"] / (values["pair_id"] - values["sink_id"])
+        beside = values["pair_gm"] / values["gain"] - 1 / load_now
+        load_goal = 1 / (values["pair_gm"] / GAIN - beside)
         rl_length *= load_goal / load_now
     values = run_point(text, width, rl_length, corner, str(width))
     freq, density = noise.read_spectrum(FOLDER / "preamp_noise.dat")

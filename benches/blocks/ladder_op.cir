@@ -69,7 +69,7 @@ let ibias_ua = 1e6 * i(vsource)
 let t0_v = v(t0)
 let span_mv = 1000 * (v(tp7) - v(tm7))
 let step_mv = span_mv / 14
-let midpoint_error_mv = 1000 * (v(t0) - 0.55)
+let midpoint_error_mv = 1000 * (v(t0) - 0.36)
 let vbp_v = v(vbp)
 let mirror_vdsat_v = @m.xbias.xmmirror1.msky130_fd_pr__nfet_01v8[vdsat]
 let source_vsd_v = v(vdda) - v(tp7)

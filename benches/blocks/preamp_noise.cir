@@ -21,8 +21,14 @@ let pair_gm = @m.x1.xinp.msky130_fd_pr__pfet_01v8_lvt[gm]
 let pair_gds = @m.x1.xinp.msky130_fd_pr__pfet_01v8_lvt[gds]
 let pair_id = abs(@m.x1.xinp.msky130_fd_pr__pfet_01v8_lvt[id])
 let pair_cgg = @m.x1.xinp.msky130_fd_pr__pfet_01v8_lvt[cgg]
+let sink_id = @m.x1.xsinkp.msky130_fd_pr__nfet_01v8[id]
 let out_p = v(outp)
-print pair_gm pair_gds pair_id pair_cgg out_p
+print pair_gm pair_gds pair_id pair_cgg sink_id out_p
+
+* differential gain, with the pair's and the degenerated sinks' output conductance in it
+tf v(outp, outn) VSRC
+let gain = transfer_function
+print gain
 
 noise v(outp, outn) VSRC dec 20 100k 10meg
 setplot noise1
