@@ -4,7 +4,7 @@ SOAVE datasheet
 SOAVE is a 4-bit windowed flash ADC for the digital voltage loop of a buck controller. It codes VIN - VREF at
 10 MS/s as a signed code from -8 to +7 with a 5 mV LSB, centred on the 0.6 V reference. The macro is built in
 SKY130 on 1.8 V devices. Every figure on this page comes from the schematic netlists with estimated wire loads,
-in the signoff run of commit bfc5d8d made by ``bash .ci/run`` on 2026-12-25, unless a line names another run.
+in the signoff run of commit e6d7f2c made by ``bash .ci/run`` on 2026-12-25, unless a line names another run.
 
 Operating conditions
 --------------------
@@ -30,8 +30,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
-1.98 V, 125 C, low).
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff,
+1.98 V, 125 C, low) and ff_hot_rhigh (ff, 1.98 V, 125 C, high), where the input pair has least room.
 
 .. list-table::
    :header-rows: 1
@@ -40,33 +40,40 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capa
      - tt
      - ss_cold
      - ff_hot
+     - ff_hot_rhigh
      - Limit
    * - Noise figure from 600 ohm, 100 kHz to 10 MHz, middle comparator
-     - 3.65 dB
-     - 3.04 dB
-     - 4.33 dB
+     - 4.02 dB
+     - 3.37 dB
+     - 4.75 dB
+     - 4.47 dB
      - 6 dB
    * - Noise figure at the outer comparators (not judged)
-     - 9.1 dB
-     - 9.0 dB
-     - 9.3 dB
-     -
+     - 9.7 dB
+     - 9.6 dB
+     - 9.7 dB
+     - 9.6 dB
+     - -
    * - Window-centre offset sigma, 30 samples
      - 1.73 mV
-     -
-     -
+     - -
+     - -
+     - -
      - 2 mV
    * - DNL, largest step error
-     - 0.11 LSB
-     - 0.05 LSB
+     - 0.13 LSB
+     - 0.04 LSB
+     - 0.20 LSB
      - 0.26 LSB
      - 0.5 LSB
    * - Mean LSB
-     - 5.09 mV
-     - 3.87 mV
+     - 5.33 mV
+     - 4.49 mV
+     - 5.83 mV
      - 6.32 mV
      - 3.5 to 6.5 mV (stretch)
    * - Wake-up to the first correct code
+     - 380 ns
      - 380 ns
      - 380 ns
      - 380 ns
@@ -75,17 +82,26 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capa
      - 982.5 ns
      - 982.6 ns
      - 982.5 ns
-     -
+     - 982.5 ns
+     - -
    * - VDDA current, converting
-     - 0.424 mA
-     -
-     -
+     - 0.451 mA
+     - -
+     - -
+     - -
      - 0.6 mA at tt
    * - VDDA current, powered down
-     - 0.007 uA
+     - 0.002 uA
      - 0.010 uA
      - 0.017 uA
+     - 0.017 uA
      - 2 uA
+   * - Ladder midpoint less the preamplifier's output common mode (not judged)
+     - 1 mV
+     - 8 mV
+     - -4 mV
+     - -5 mV
+     - -
 
 The noise figure is estimated from .noise with the latches held in reset, because ngspice has no periodic noise
 analysis. The LSB follows 1/(gm/ID) of the input pair and so grows with absolute temperature under the constant
@@ -116,7 +132,7 @@ Not yet characterised
 ---------------------
 
 The real-number model and its INL by code density, the encoder's timing after place and route and its power, and
-every figure of the drawn preamplifier core are not available yet. At ff, 1.98 V, 125 C with high resistors the
-input pair leaves saturation at the outer thresholds and the top code is not reached (run of
-``python3 scripts/crossings.py ramp ff_hot_rhigh`` on 2026-12-25). The curves were drawn by
-``python3 scripts/plot_datasheet.py build/signoff/soave/spec`` from that signoff run.
+every figure of the drawn preamplifier core are not available yet. Of the other crossings of the supply,
+temperature and resistor ranges, only the headroom bench has run (``python3 scripts/crossings.py headroom``), where
+the pair's least saturation margin was 0.175 V and the least tail voltage 0.338 V. The curves above were drawn by
+``python3 scripts/plot_datasheet.py build/signoff/soave/spec`` from the signoff run of e6d7f2c.

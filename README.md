@@ -20,6 +20,8 @@ and a 10 uA bias current come from the chip.
 ```
 
 A PMOS differential pair of gain 8 (pfet_01v8_lvt, its n-well on its common source) drives 15 StrongARM latches.
+Its loads are res_high_po to VSSA, and degenerated NMOS sinks take a third of the pair current past them, so that
+the output common mode sits at 0.36 V and the pair stays saturated at fast, hot corners.
 Each latch has two PMOS input pairs and compares the preamplifier's output with a tap pair of a res_high_po
 ladder fed from a tail-mirrored current, decides on the falling edge of CLK and holds its decision in an SR latch.
 The encoder applies three-input majority bubble correction, counts the ones less 8 and registers the two's
@@ -27,36 +29,40 @@ complement code on the rising edge. READY rises on the tenth rising edge at whic
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/soave.toml` of commit bfc5d8d, run by `bash .ci/run` in a
-fresh clone on 2026-12-25 on 8 cores (13 min 19 s). Every block was simulated from its schematic netlist with
-estimated wire loads, because no block is drawn yet. A row is met where every corner it names meets its limit.
+Every figure below comes from one `signoff run signoff/soave.toml` of commit e6d7f2c, run by `bash .ci/run` in a
+fresh clone on 2026-12-25 on 8 cores (29 min 26 s). Every block was simulated from its schematic netlist with
+estimated wire loads, because no block is drawn yet. A row is met where every corner it names meets its limit. The
+corner ff_hot_rhigh (ff, 1.98 V, 125 C, resistors and capacitors high) is the project's own: it is the crossing of
+the specification's ranges where the input pair has least room.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Converter function (code faults, 128-clock ramp) | 0 | 0 | 0 | 0 | met |
-| Noise figure from 600 ohm, 100 kHz to 10 MHz | at most 6 dB | 3.65 dB | 3.04 dB | 4.33 dB | met |
-| Window-centre offset sigma, 30 mismatch samples | at most 2 mV | 1.73 mV | | | met |
-| DNL, 256-clock ramp | within ±0.5 LSB | -0.04 to 0.11 | -0.02 to 0.05 | -0.06 to 0.26 | met |
-| Wake-up to the first correct code | at most 1000 ns | 380 ns | 380 ns | 380 ns | met |
-| Analog current powered down | at most 2 uA | 0.007 uA | 0.010 uA | 0.017 uA | met |
-| Active supply current at 10 MS/s | at most 0.6 mA | 0.424 mA | | | met |
-| Tail source-drain voltage across the window | at least 0.3 V | 0.717 V | 0.327 V | 1.154 V | met |
-| Model transition levels against transistors | at most 0.3 LSB | | | | pending, no model yet |
-| Encoder bench, reset test, flow slack and routing | | | | | pending, not built yet |
-| Noise figure at tt (stretch) | at most 4.5 dB | 3.65 dB | | | met |
-| Mean LSB (stretch) | 3.5 to 6.5 mV | 5.09 mV | 3.87 mV | 6.32 mV | met |
-| Input pair saturation margin at the outer thresholds (project row) | at least 0 V | 0.277 V | 0.505 V | 0.018 V | met |
-| Offset search repeats its bracket (project row) | 1 in every sample | 1 | | | met |
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_rhigh | Status |
+|---|---|---|---|---|---|---|
+| Converter function (code faults, 128-clock ramp) | 0 | 0 | 0 | 0 | 0 | met |
+| Noise figure from 600 ohm, 100 kHz to 10 MHz | at most 6 dB | 4.02 dB | 3.37 dB | 4.75 dB | 4.47 dB | met |
+| Window-centre offset sigma, 30 mismatch samples | at most 2 mV | 1.73 mV | | | | met |
+| DNL, 256-clock ramp | within ±0.5 LSB | -0.09 to 0.13 | -0.03 to 0.04 | -0.06 to 0.20 | -0.13 to 0.26 | met |
+| Wake-up to the first correct code | at most 1000 ns | 380 ns | 380 ns | 380 ns | 380 ns | met |
+| Analog current powered down | at most 2 uA | 0.002 uA | 0.010 uA | 0.017 uA | 0.017 uA | met |
+| Active supply current at 10 MS/s | at most 0.6 mA | 0.451 mA | | | | met |
+| Tail source-drain voltage across the window | at least 0.3 V | 0.727 V | 0.336 V | 1.166 V | 1.164 V | met |
+| Model transition levels against transistors | at most 0.3 LSB | | | | | pending, no model yet |
+| Encoder bench, reset test, flow slack and routing | | | | | | pending, not built yet |
+| Noise figure at tt (stretch) | at most 4.5 dB | 4.02 dB | | | | met |
+| Mean LSB (stretch) | 3.5 to 6.5 mV | 5.33 mV | 4.49 mV | 5.83 mV | 6.32 mV | met |
+| Input pair saturation margin at the outer thresholds (project row) | at least 0 V | 0.448 V | 0.685 V | 0.159 V | 0.023 V | met |
+| Offset search repeats its bracket (project row) | 1 in every sample | 1 | | | | met |
 
-Figures printed beside the rows and not judged: nf_outer_db 9.1 dB at tt (9.0 and 9.3 dB at ss_cold and ff_hot),
-ready_ns 982.5 ns at every corner, and the ladder midpoint less the output common mode, 22 mV at tt (31 and 15 mV).
-The planted fault, the IBIAS series switch with its gate on VDDA, fails the sleep_current row as it should.
+Figures printed beside the rows and not judged: nf_outer_db 9.7 dB at tt (9.6, 9.7 and 9.6 dB at ss_cold, ff_hot
+and ff_hot_rhigh), ready_ns 982.5 to 982.6 ns, the ladder midpoint less the output common mode, 1 mV at tt
+(8, -4 and -5 mV), and the sinks' margin over their saturation voltage at the outer thresholds, -8 mV at tt (36,
+-63 and -28 mV): a little past the outer thresholds the sinks leave saturation at all but the cold corner, and the
+DNL rows judge the compression that adds. The planted fault, the IBIAS series switch with its gate on VDDA, fails
+the sleep_current row as it should.
 
-At ff, 1.98 V, 125 C with high resistors, a crossing that the three corners do not cover, the input pair leaves
-saturation at the outer thresholds (margin -0.065 V) and the ramp never reaches code +7. That case is open and
-stands in signoff/pending, with every part of the specification that is not built yet: the real-number model, the
-encoder's own bench and flow, the drawn preamplifier core and three of the four planted faults. The datasheet is
-doc/datasheet.rst.
+The active current rose from 0.424 to 0.451 mA and the noise figure at tt from 3.65 to 4.02 dB when the sinks went
+in (the run of bfc5d8d against this one), the price of keeping the pair saturated at ff_hot_rhigh. Every part of
+the specification that is not built yet stands in signoff/pending: the real-number model, the encoder's own bench
+and flow, the drawn preamplifier core and three of the four planted faults. The datasheet is doc/datasheet.rst.
 
 ## Ports
 
@@ -88,7 +94,7 @@ doc/datasheet.rst.
 ## Use
 
 The project needs `signoff`, the sign-off command of this machine, which runs every testbench at the typical, slow
-and fast corners and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is
+and fast corners and at ff_hot_rhigh, and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which CI
 prints. It also needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 and the SKY130 kit under PDK_ROOT.
 
