@@ -62,7 +62,10 @@ the sleep_current row as it should.
 The active current rose from 0.424 to 0.451 mA and the noise figure at tt from 3.65 to 4.02 dB when the sinks went
 in (the run of bfc5d8d against this one), the price of keeping the pair saturated at ff_hot_rhigh. Every part of
 the specification that is not built yet stands in signoff/pending: the real-number model, the encoder's own bench
-and flow, the drawn preamplifier core and three of the four planted faults. The datasheet is doc/datasheet.rst.
+and flow, the drawn preamplifier core and three of the four planted faults. So does one open question about the
+offset row: near its threshold the middle comparator's decision at a fixed input changes from cycle to cycle, so
+the offset depends on which decision the search reads (the third, here; the second gave a sigma of 1.60 mV). Later
+commits run signoff with ngspice's KLU solver, which is faster. The datasheet is doc/datasheet.rst.
 
 ## Ports
 
