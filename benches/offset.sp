@@ -1,6 +1,8 @@
 soave offset: bisection on the middle latch, the -1 to 0 transition, one mismatch sample
 .include fixture.spice
 .include ../cells/soave.spice
+* KLU, which ran a 2 us slice of the ramp in 78 s against 111 s with the default solver
+.options klu
 
 * the analog macro alone, because d_cosim cannot restart its simulator for a second transient in one run
 xdut vdda 0 vin vref ibias clk en t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 soave_analog

@@ -1,6 +1,8 @@
 soave sleep: en low with the clock running, mean over 10 clocks after 1 us
 .include fixture.spice
 .include ../cells/soave.spice
+* KLU, which ran a 2 us slice of the ramp in 78 s against 111 s with the default solver
+.options klu
 
 * the macro with its encoder
 xdut vdda 0 vddd 0 vin vref ibias clk en rst_n code0 code1 code2 code3 ready soave
