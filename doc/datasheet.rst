@@ -4,7 +4,7 @@ SOAVE datasheet
 SOAVE is a 4-bit windowed flash ADC for the digital voltage loop of a buck controller. It codes VIN - VREF at
 10 MS/s as a signed code from -8 to +7 with a 5 mV LSB, centred on the 0.6 V reference. The macro is built in
 SKY130 on 1.8 V devices. Every figure on this page comes from the schematic netlists with estimated wire loads,
-in the signoff run of commit e6d7f2c made by ``bash .ci/run`` on 2026-12-25, unless a line names another run.
+in the signoff run of commit f70d7f7 made by ``bash .ci/run`` on 2026-12-25, unless a line names another run.
 
 Operating conditions
 --------------------
@@ -55,13 +55,13 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capa
      - 9.6 dB
      - -
    * - Window-centre offset sigma, 30 samples
-     - 1.73 mV
+     - 1.76 mV
      - -
      - -
      - -
      - 2 mV
    * - DNL, largest step error
-     - 0.13 LSB
+     - 0.20 LSB
      - 0.04 LSB
      - 0.20 LSB
      - 0.26 LSB
@@ -91,7 +91,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capa
      - -
      - 0.6 mA at tt
    * - VDDA current, powered down
-     - 0.002 uA
+     - 0.005 uA
      - 0.010 uA
      - 0.017 uA
      - 0.017 uA
@@ -135,4 +135,4 @@ The real-number model and its INL by code density, the encoder's timing after pl
 every figure of the drawn preamplifier core are not available yet. Of the other crossings of the supply,
 temperature and resistor ranges, only the headroom bench has run (``python3 scripts/crossings.py headroom``), where
 the pair's least saturation margin was 0.175 V and the least tail voltage 0.338 V. The curves above were drawn by
-``python3 scripts/plot_datasheet.py build/signoff/soave/spec`` from the signoff run of e6d7f2c.
+``python3 scripts/plot_datasheet.py build/signoff/soave/spec`` from the signoff run of f70d7f7.

@@ -29,8 +29,8 @@ complement code on the rising edge. READY rises on the tenth rising edge at whic
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/soave.toml` of commit e6d7f2c, run by `bash .ci/run` in a
-fresh clone on 2026-12-25 on 8 cores (29 min 26 s). Every block was simulated from its schematic netlist with
+Every figure below comes from one `signoff run signoff/soave.toml` of commit f70d7f7, run by `bash .ci/run` in a
+fresh clone on 2026-12-25 on 8 cores (25 min 1 s). Every block was simulated from its schematic netlist with
 estimated wire loads, because no block is drawn yet. A row is met where every corner it names meets its limit. The
 corner ff_hot_rhigh (ff, 1.98 V, 125 C, resistors and capacitors high) is the project's own: it is the crossing of
 the specification's ranges where the input pair has least room.
@@ -39,10 +39,10 @@ the specification's ranges where the input pair has least room.
 |---|---|---|---|---|---|---|
 | Converter function (code faults, 128-clock ramp) | 0 | 0 | 0 | 0 | 0 | met |
 | Noise figure from 600 ohm, 100 kHz to 10 MHz | at most 6 dB | 4.02 dB | 3.37 dB | 4.75 dB | 4.47 dB | met |
-| Window-centre offset sigma, 30 mismatch samples | at most 2 mV | 1.73 mV | | | | met |
-| DNL, 256-clock ramp | within ±0.5 LSB | -0.09 to 0.13 | -0.03 to 0.04 | -0.06 to 0.20 | -0.13 to 0.26 | met |
+| Window-centre offset sigma, 30 mismatch samples | at most 2 mV | 1.76 mV | | | | met |
+| DNL, 256-clock ramp | within ±0.5 LSB | -0.09 to 0.20 | -0.03 to 0.04 | -0.06 to 0.20 | -0.13 to 0.26 | met |
 | Wake-up to the first correct code | at most 1000 ns | 380 ns | 380 ns | 380 ns | 380 ns | met |
-| Analog current powered down | at most 2 uA | 0.002 uA | 0.010 uA | 0.017 uA | 0.017 uA | met |
+| Analog current powered down | at most 2 uA | 0.005 uA | 0.010 uA | 0.017 uA | 0.017 uA | met |
 | Active supply current at 10 MS/s | at most 0.6 mA | 0.451 mA | | | | met |
 | Tail source-drain voltage across the window | at least 0.3 V | 0.727 V | 0.336 V | 1.166 V | 1.164 V | met |
 | Model transition levels against transistors | at most 0.3 LSB | | | | | pending, no model yet |
@@ -60,12 +60,14 @@ DNL rows judge the compression that adds. The planted fault, the IBIAS series sw
 the sleep_current row as it should.
 
 The active current rose from 0.424 to 0.451 mA and the noise figure at tt from 3.65 to 4.02 dB when the sinks went
-in (the run of bfc5d8d against this one), the price of keeping the pair saturated at ff_hot_rhigh. Every part of
+in (the run of bfc5d8d against the run of e6d7f2c), the price of keeping the pair saturated at ff_hot_rhigh. Every part of
 the specification that is not built yet stands in signoff/pending: the real-number model, the encoder's own bench
 and flow, the drawn preamplifier core and three of the four planted faults. So does one open question about the
 offset row: near its threshold the middle comparator's decision at a fixed input changes from cycle to cycle, so
-the offset depends on which decision the search reads (the third, here; the second gave a sigma of 1.60 mV). Later
-commits run signoff with ngspice's KLU solver, which is faster. The datasheet is doc/datasheet.rst.
+the offset depends on which decision the search reads (the third, here; the second gave a sigma of 1.60 mV). The
+transient benches run with ngspice's KLU solver, which cut CI from 29 min 26 s (run of e6d7f2c, default solver) to
+25 min. The solver alone moved one transition of the tt ramp by one ramp step and 10 of the 30 offset samples by
+up to 1.2 mV (sigma 1.73 mV before), which points the same way. The datasheet is doc/datasheet.rst.
 
 ## Ports
 
