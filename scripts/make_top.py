@@ -20,7 +20,7 @@ def top():
         "",
         "* analog blocks",
         "xbias VDDA VSSA IBIAS EN ENB VBP soave_bias",
-        "xpreamp VDDA VSSA VIN VREF OUTP OUTN VBP EN soave_preamp",
+        "xpreamp VDDA VSSA VIN VREF OUTP OUTN VBP EN ENB soave_preamp",
         "xladder VDDA VSSA VBP " + " ".join(TAPS) + " soave_ladder",
         "",
         "* comparator k: threshold (k - 8) x 5 mV at the input",

@@ -9,7 +9,8 @@ VSRC src 0 dc 0.6 ac 1
 RSRC src vin 600
 VREF0 ref0 0 0.6
 RREF ref0 vref 10
-X1 vdda vssa vin vref outp outn vbp en soave_preamp
+VENB enb 0 0
+X1 vdda vssa vin vref outp outn vbp en enb soave_preamp
 
 * latch row and wiring, estimate
 CLOADP outp vssa 1p
