@@ -4,15 +4,29 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+CONFIG = ROOT / "signoff" / "soave.toml"
 
 CORNERS = {
     "tt": dict(process="tt", vdd=1.8, temp=27, res="typical", cap="typical"),
     "ss_cold": dict(process="ss", vdd=1.62, temp=-40, res="high", cap="high"),
     "ff_hot": dict(process="ff", vdd=1.98, temp=125, res="low", cap="low"),
+    "ff_hot_rhigh": dict(process="ff", vdd=1.98, temp=125, res="high", cap="high"),
+
+    # crossings of the specification's ranges, run outside signoff
+    "ss_cold_rlow": dict(process="ss", vdd=1.62, temp=-40, res="low", cap="low"),
+    "ss_hot": dict(process="ss", vdd=1.62, temp=125, res="high", cap="high"),
+    "ff_hot_1v62": dict(process="ff", vdd=1.62, temp=125, res="low", cap="low"),
+    "ff_hot_1v62_rhigh": dict(process="ff", vdd=1.62, temp=125, res="high", cap="high"),
+    "ff_cold": dict(process="ff", vdd=1.98, temp=-40, res="low", cap="low"),
+    "sf_cold": dict(process="sf", vdd=1.8, temp=-40, res="typical", cap="typical"),
+    "sf_hot": dict(process="sf", vdd=1.8, temp=125, res="typical", cap="typical"),
+    "fs_cold": dict(process="fs", vdd=1.8, temp=-40, res="typical", cap="typical"),
+    "fs_hot": dict(process="fs", vdd=1.8, temp=125, res="typical", cap="typical"),
 }
 
 
@@ -44,6 +58,15 @@ def model_lines(process="tt", res="typical", cap="typical", mismatch=False):
     return text
 
 
+def spice_options(config=CONFIG):
+    """The [spice] options of the signoff configuration, which every run must share."""
+    spice = tomllib.loads(Path(config).read_text()).get("spice", {})
+    # only options can be carried into a kit run, so refuse a configuration that needs more
+    if set(spice) - {"options"}:
+        raise SimulationError(f"[spice] in {config} has {sorted(set(spice) - {'options'})}, which kit runs do not apply")
+    return spice.get("options", "")
+
+
 def spiceinit(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -55,10 +78,11 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep 
                    r"Unable to open|no such vector", re.M)
 
 
-def run(body, folder, name="run", process="tt", vdd=1.8, temp=27, res="typical", cap="typical", seed=None, timeout=1800):
+def run(body, folder, name="run", process="tt", vdd=1.8, temp=27, res="typical", cap="typical", seed=None, timeout=1800,
+        options=""):
     """Run a deck body (no title, models or .end) at one corner in its own folder; returns the log text."""
     folder = spiceinit(folder)
-    header = [f"* {name}", model_lines(process, res, cap, seed is not None), f".option seed={seed or 1}",
+    header = [f"* {name}", model_lines(process, res, cap, seed is not None), f".option seed={seed or 1} {options}".rstrip(),
               f".temp {temp}", f".param vdd={vdd}"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(header) + "\n" + body + "\n.end\n")
@@ -82,16 +106,17 @@ def figures(text):
 
 
 def main(argv=None):
-    """python3 -m soave.kit BODY [CORNER]: a block bench body at one corner; prints what it printed."""
+    """python3 -m soave.kit BODY [CORNER]: a block bench body at one corner, with signoff's [spice] options."""
     args = list(sys.argv[1:] if argv is None else argv)
     if len(args) not in (1, 2) or (len(args) == 2 and args[1] not in CORNERS):
         print(f"usage: python3 -m soave.kit BODY [{'|'.join(CORNERS)}]", file=sys.stderr)
         return 2
     path = Path(args[0])
     corner = args[1] if len(args) == 2 else "tt"
-    body = path.read_text().replace("$ROOT", str(ROOT))
     try:
-        text = run(body, ROOT / "build" / "blocks" / f"{path.stem}_{corner}", path.stem, **CORNERS[corner])
+        body = path.read_text().replace("$ROOT", str(ROOT))
+        text = run(body, ROOT / "build" / "blocks" / f"{path.stem}_{corner}", path.stem, options=spice_options(),
+                   **CORNERS[corner])
     except (SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

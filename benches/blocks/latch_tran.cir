@@ -41,4 +41,35 @@ cout out 0 5f
 .control
 tran 0.05n 1000n
 wrdata latch_tran.dat v(clk) v(out) v(xlatch.op) v(xlatch.on) i(vdda) v(inp) v(inn) v(refp) v(refn) v(xlatch.tail) v(xlatch.clkl)
+
+* OUT high means a positive difference, and a decision is read over the last 9 ns of its half period. The
+* delay runs from CLK to the first of OP and ON at half the supply; a cycle in which neither rises within its
+* half period counts as 1 s, so it cannot pass unseen.
+let half = v(vdda)[0] / 2
+let sign = 1
+let cycle = 0
+let centre_errors = 0
+let outer_errors = 0
+let decision_ns = 0
+repeat 10
+  let edge = (cycle * 100 + 50) * 1n
+  let window = (time gt edge + 40n) * (time lt edge + 49n)
+  let high = vecmin(v(out) * window + 10 * (1 - window)) gt half
+  let low = vecmax(v(out) * window - 10 * (1 - window)) lt half
+  let wrong = 1 - high * (sign gt 0) - low * (sign lt 0)
+  if cycle lt 4
+    let centre_errors = centre_errors + wrong
+  end
+  if (cycle ge 4) and (cycle lt 8)
+    let outer_errors = outer_errors + wrong
+  end
+  let falling = (time gt edge - 5n) * (v(clk) lt half)
+  let clock_time = vecmin(time * falling + (1 - falling))
+  let risen = (time gt clock_time) * (time lt clock_time + 49n) * (((v(xlatch.op) gt half) + (v(xlatch.on) gt half)) gt 0)
+  let risen_time = vecmin(time * risen + (1 - risen))
+  let decision_ns = max(decision_ns, 1e9 * (risen_time - clock_time))
+  let sign = -sign
+  let cycle = cycle + 1
+end
+print centre_errors outer_errors decision_ns
 .endc

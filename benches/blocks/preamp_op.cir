@@ -16,6 +16,10 @@ X1 vdda vssa vin vref outp outn vbp en enb soave_preamp
 CLOADP outp vssa 1p
 CLOADN outn vssa 1p
 
+* simulation temperature as a node, for the outer thresholds
+BTEMPERATURE celsius 0 v = temper
+RTEMPERATURE celsius 0 1meg
+
 .control
 op
 let out_cm = (v(outp) + v(outn)) / 2
@@ -39,4 +43,19 @@ let vsd_vref = v(x1.tail) - v(outp)
 let pair_vsd_low = min(vsd_vin[0], vsd_vref[0])
 let pair_vsd_high = min(vsd_vin[20], vsd_vref[20])
 print out_low out_high tail_vsd_hi pair_vsd_low pair_vsd_high
+
+* pair margin over its saturation voltage at the headroom bench's points, 40 mV scaled by absolute
+* temperature, least over both devices and both sides
+let outer = 40m * (v(celsius)[0] + 273.15) / 300.15
+set outer = "$&outer"
+set margin_least = 10
+foreach side -1 1
+  let level = 0.6 + ($side) * $outer
+  alter VSRC dc = $&level
+  op
+  let margin = min(min(v(x1.tail) - v(outn) - @m.x1.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat], v(x1.tail) - v(outp) - @m.x1.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), $margin_least)
+  set margin_least = "$&margin"
+end
+let pair_margin_v = $margin_least
+print pair_margin_v
 .endc
