@@ -1,8 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 ENCODER = build/encoder/soave_encoder.vvp
+JOBS ?= 8
 
-.PHONY: all build encoder top unit test signoff noise-sweep clean
+.PHONY: all build encoder top unit test signoff noise-sweep crossings crossings-full clean
 
 all: build signoff
 
@@ -29,6 +30,12 @@ test: build unit signoff
 
 noise-sweep:
 	$(PYTHON) scripts/noise_sweep.py
+
+crossings: build
+	$(PYTHON) scripts/crossings.py -j $(JOBS)
+
+crossings-full: build
+	$(PYTHON) scripts/crossings.py --full -j $(JOBS)
 
 clean:
 	rm -rf build
