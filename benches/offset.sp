@@ -1,7 +1,6 @@
-soave offset: bisection on the middle latch, the -1 to 0 transition, one mismatch sample
+soave offset: bisection on the middle latch in one clocked transient, the -1 to 0 transition, one mismatch sample
 .include fixture.spice
 .include ../cells/soave.spice
-* KLU, which ran a 2 us slice of the ramp in 78 s against 111 s with the default solver
 .options klu
 
 * the analog macro alone, because d_cosim cannot restart its simulator for a second transient in one run
@@ -11,44 +10,59 @@ vclk_source clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 ven en 0 {vdd}
 vin_source vin_s 0 0.6
 
-* every step alters the source alone, with no reset, so that one set of devices is searched.
+* The transient stops 20 ns after each falling edge, reads t8 and moves the source, then resumes. The latch row
+* kicks the ladder's taps off their operating point for about 500 ns, so the search starts after 8 clocks.
 .control
 save v(t8)
+let settle = 8
 let low = -12m
 let high = 12m
-repeat 9
-  setplot const
-  let level = 0.6 + (low + high) / 2
-  alter vin_source dc = $&level
-  tran 0.5n 340n
-  meas tran decision find v(t8) at=330n
-  set decided = "$&decision"
-  setplot const
-  if $decided gt 0.9
+let edge = settle
+let stop_time = (edge * 100 + 70) * 1n
+stop when time > $&stop_time
+tran 0.5n 3u
+
+repeat 6
+  let decision = v(t8)[length(v(t8)) - 1]
+  if decision gt 0.9
     let high = (low + high) / 2
   else
     let low = (low + high) / 2
   end
-  destroy all
+  let level = 0.6 + (low + high) / 2
+  alter vin_source dc = $&level
+  let edge = edge + 1
+  let stop_time = (edge * 100 + 70) * 1n
+  delete all
+  stop when time > $&stop_time
+  resume
 end
 
-* both ends of the bracket again, which must still fall on their sides
-setplot const
-let level = 0.6 + low
-alter vin_source dc = $&level
-tran 0.5n 340n
-meas tran below find v(t8) at=330n
-set below_level = "$&below"
-destroy all
-setplot const
-let level = 0.6 + high
-alter vin_source dc = $&level
-tran 0.5n 340n
-meas tran above find v(t8) at=330n
-set above_level = "$&above"
-destroy all
-setplot const
+* Both ends of the final bracket are decided at once and again five clocks later. The bracket is 0.19 mV wide,
+* because within about 0.1 mV of its threshold the latch follows its decisions of the clocks before.
+let decision = v(t8)[length(v(t8)) - 1]
+if decision gt 0.9
+  let high = (low + high) / 2
+else
+  let low = (low + high) / 2
+end
+let repeats = 1
+foreach side -1 1
+  let level = 0.6 + (low + high) / 2 + ($side) * (high - low) / 2
+  alter vin_source dc = $&level
+  foreach wait 1 5
+    let edge = edge + $wait
+    let stop_time = (edge * 100 + 70) * 1n
+    delete all
+    stop when time > $&stop_time
+    resume
+    let decision = v(t8)[length(v(t8)) - 1]
+    let repeats = repeats * ((decision gt 0.9) eq ($side gt 0))
+  end
+end
+delete all
+
 let centre_mv = (low + high) / 2 * 1e3
-let bracket_repeats = ($below_level lt 0.9) * ($above_level gt 0.9)
+let bracket_repeats = repeats
 print centre_mv bracket_repeats
 .endc
