@@ -24,9 +24,12 @@ def top():
         "xladder VDDA VSSA VBP " + " ".join(TAPS) + " soave_ladder",
         "",
         "* comparator k: threshold (k - 8) x 5 mV at the input",
+        "* The middle comparator takes the outputs crosswise on its tap pair, so both its pairs carry the signal and its",
+        "* offset at the input halves; its threshold stays at zero and leaves the ladder.",
     ]
     for k in range(1, 16):
-        lines.append(f"xlatch{k} VDDA VSSA OUTP OUTN {tap(k - 8)} {tap(8 - k)} CLK EN ENB T{k} soave_latch")
+        refs = "OUTN OUTP" if k == 8 else f"{tap(k - 8)} {tap(8 - k)}"
+        lines.append(f"xlatch{k} VDDA VSSA OUTP OUTN {refs} CLK EN ENB T{k} soave_latch")
     lines += [
         "",
         "* wire load estimates",
