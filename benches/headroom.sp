@@ -25,10 +25,12 @@ let tail_v = min(tail, $tail_low)
 let midpoint_less_cm_mv = (v(xdut.t0) - (v(xdut.outp) + v(xdut.outn)) / 2) * 1e3
 print tail_v midpoint_less_cm_mv
 
-* pair and current sinks at the outer thresholds and a little past, which move with absolute temperature;
-* each figure is the least over both devices and both thresholds
+* pair a little past the outer thresholds and current sinks at the outer thresholds themselves, both moving with
+* absolute temperature; each figure is the least over both devices and both sides
 let outer = 40m * (v(celsius) + 273.15) / 300.15
+let threshold = 35m * (v(celsius) + 273.15) / 300.15
 set outer = "$&outer"
+set threshold = "$&threshold"
 set pair_least = 10
 set margin_least = 10
 set sink_least = 10
@@ -38,9 +40,12 @@ foreach side -1 1
   op
   let pair = min(min(v(xdut.xpreamp.tail) - v(xdut.outp), v(xdut.xpreamp.tail) - v(xdut.outn)), $pair_least)
   let margin = min(min(v(xdut.xpreamp.tail) - v(xdut.outn) - @m.xdut.xpreamp.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat], v(xdut.xpreamp.tail) - v(xdut.outp) - @m.xdut.xpreamp.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), $margin_least)
-  let sink = min(min(v(xdut.outp) - v(xdut.xpreamp.srcp) - @m.xdut.xpreamp.xsinkp.msky130_fd_pr__nfet_01v8[vdsat], v(xdut.outn) - v(xdut.xpreamp.srcn) - @m.xdut.xpreamp.xsinkn.msky130_fd_pr__nfet_01v8[vdsat]), $sink_least)
   set pair_least = "$&pair"
   set margin_least = "$&margin"
+  let level = 0.6 + ($side) * $threshold
+  alter vin_source dc = $&level
+  op
+  let sink = min(min(v(xdut.outp) - v(xdut.xpreamp.srcp) - @m.xdut.xpreamp.xsinkp.msky130_fd_pr__nfet_01v8[vdsat], v(xdut.outn) - v(xdut.xpreamp.srcn) - @m.xdut.xpreamp.xsinkn.msky130_fd_pr__nfet_01v8[vdsat]), $sink_least)
   set sink_least = "$&sink"
 end
 let pair_vsd_v = $pair_least
