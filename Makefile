@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 ENCODER = build/encoder/soave_encoder.vvp
 JOBS ?= 8
 
-.PHONY: all build encoder top unit test signoff noise-sweep crossings crossings-full clean
+.PHONY: all build encoder top unit test signoff noise-sweep layout crossings crossings-full clean
 
 all: build signoff
 
@@ -30,6 +30,9 @@ test: build unit signoff
 
 noise-sweep:
 	$(PYTHON) scripts/noise_sweep.py
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/soave_preamp.tcl </dev/null
 
 crossings: build
 	$(PYTHON) scripts/crossings.py -j $(JOBS)

@@ -81,6 +81,4 @@ XCLOADN2 OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 XCLOADN3 OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 XCLOADN4 OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 
-* estimate: pair n-well to substrate and tail wiring
-CTAIL TAIL VSSA 0.8p
 .ends soave_preamp
