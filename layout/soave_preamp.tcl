@@ -38,12 +38,6 @@ proc via {kind x y w h} {
     rect $cut $x1 $y1 $x2 $y2
 }
 
-# metal2 up to metal3 (and metal4) where a vertical line crosses a bus
-proc via12 {x y w h} { via 1 $x $y $w $h }
-proc via23 {x y w h} { via 2 $x $y $w $h }
-proc via34 {x y w h} { via 3 $x $y $w $h }
-
-proc hwire {layer y half x1 x2} { rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
 proc vwire {layer x half y1 y2} { rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -85,13 +79,14 @@ proc strip_via {name s y1 y2} {
     rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.15}] [expr {$x + 0.13}] [expr {$y2 - 0.15}]
 }
 
-# metal1 from the gate pad at one end (side 1 top, -1 bottom) out to y, and a via to a metal2 bus at y1..y2
+# metal1 from the gate pad at one end (side 1 top, -1 bottom) out to yend
 proc gate_ext {name g side yend} {
     set x [gate_x $name $g]
     set half [expr {[d $name l] / 2.0 - 0.02}]
     set y0 [expr {[d $name cy] + $side * ([d $name w] / 2.0 + 0.22)}]
     rect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $yend
 }
+# via from a gate's metal1, drawn out by gate_ext, up to a metal2 bus at y1..y2
 proc gate_via {name g y1 y2} {
     set x [gate_x $name $g]
     set half [expr {min(0.5, [d $name l] / 2.0 - 0.07)}]
@@ -146,9 +141,9 @@ proc mos_row {model prefix x0 y0 w l segments} {
 }
 
 # Wires one segment. Strips alternate source and drain from the source end of its active fingers (anchor left or
-# right); a dummy's outer strip takes the net of the strip beside it, and its gate is tied to the outer strip, so
-# that the dummy is shorted. drains and gates map each device
-# letter to its drain net and to its gate net and side (1 above, -1 below); band(NET,ROW) gives each net's bus.
+# right); a dummy's outer strip takes the net of the strip beside it, and its gate is tied to the outer strip at
+# side tie, so that the dummy is shorted. drains and gates map each device letter to its drain net and to its gate
+# net and side (1 above, -1 below); band(NET,ROW) gives each net's bus.
 proc wire_seg {name row source drains gates {anchor left} {tie 1}} {
     global roles band
     set seg $roles($name)
@@ -186,17 +181,10 @@ proc tie_rings {names row net} {
     ring_via [lindex $names end] 1 {*}$band($net,$row)
 }
 
-# left and right ends, and bottom and top, of a row of segments
-proc row_box {names} {
-    set a [lindex $names 0]; set b [lindex $names end]
-    return [list [expr {[d $a cx] - [d $a bw] / 2}] [expr {[d $a cy] - [d $a bh] / 2}] \
-                 [expr {[d $b cx] + [d $b bw] / 2}] [expr {[d $b cy] + [d $b bh] / 2}]]
-}
-
 # ---------------------------------------------------------------------------------------------------------------
 # input pair: two rows of 80 fingers of 40 by 1.5 um and a dummy at each end of each row. A is XINN (gate VIN,
 # drain OUTN), B is XINP (gate VREF, drain OUTP). Segments of 10 fingers, so that no diffusion lies more than
-# 10 um from a tap of the ring (LU.3 asks for 15 um); AABBBBAA over BBAAAABB, so that both devices share one
+# about 10 um from a tap of the rings (LU.3 asks for less than 15 um); AABBBBAA over BBAAAABB, so that both devices share one
 # centroid in x and in y. The rings (n tap) and the n-well between the rows are TAIL.
 
 set A10 [string repeat A 10]
@@ -332,9 +320,9 @@ foreach side {P N} x0 [list $xoutp $xoutn2] {
 
 # ---------------------------------------------------------------------------------------------------------------
 # current sinks: XSINKP and XSINKN, 14 fingers of 8 by 4 um each, in two rows of two segments of seven fingers,
-# P N over N P, with a dummy at the outer end of each segment, shorted to its source; the rows share their middle
-# ring. Sources SRCP and SRCN, drains OUTP and OUTN, gates VSINK on a bus above the upper row and below the lower
-# one. Rings (p tap) VSSA.
+# P N over N P, with a dummy at the outer end of each segment, shorted to its source; the rows stand 1 um apart,
+# since rings that abut across a row's length clash at their corners. Sources SRCP and SRCN, drains OUTP and OUTN,
+# gates VSINK on a bus above the upper row and below the lower one. Rings (p tap) VSSA, tied at the rows' ends.
 
 set P7 [string repeat P 7]
 set N7 [string repeat N 7]
@@ -384,7 +372,6 @@ set band(VSINKG,SD_) [list [expr {$cy - $dbh / 2 - 1.6}] [expr {$cy - $dbh / 2 -
 set sd [lindex $names(SD_) 0]
 bus {*}$band(SRCD,SD_) [expr {[strip_x $sd 0] - 0.2}] [expr {[strip_x $sd 7] + 0.2}]
 bus {*}$band(VSINKG,SD_) [expr {$xvsink - 0.8}] [expr {[gate_x $sd 5] + 1.5}]
-array set alias {}
 wire_seg $sd SD_ SRCD {D VSINK} {D {VSINKG -1}} left 1
 ring_via $sd 1 {*}$band(SRCD,SD_)
 bus {*}$band(SRCD,SD_) [expr {$xd + $dbw - 0.17}] 40.6
@@ -422,7 +409,7 @@ proc r {name key} {
 proc bar_x {name i} { expr {[r $name cx] + ($i - ([r $name nx] - 1) / 2.0) * [r $name pitch]} }
 proc head_y {name side} { expr {[r $name cy] + $side * ([r $name l] / 2.0 + 0.9975)} }
 
-# a stacked via from a head (metal1) up to metal2 and metal3
+# a stacked via from a head (metal1) up to metal2 and metal3, or to metal2 alone with up 2
 proc head_via {name i side {up 3}} {
     set x [bar_x $name $i]
     set y [head_y $name $side]
@@ -511,8 +498,8 @@ vline -99.0 0.6 -161.0 0.6 [list $band(VSSA,RF) $band(VSSA,RAIL)]
 set xvbp -97.5
 set yh [head_y RF 1]
 set band(VBP,RF) [list [expr {$yh - 0.4}] [expr {$yh + 0.4}]]
-head_via RF 0 1 1
-head_via RF 1 1 1
+head_via RF 0 1 2
+head_via RF 1 1 2
 bus {*}$band(VBP,RF) [expr {$xvbp - 0.6}] [expr {[bar_x RF 0] + 0.45}]
 bus {*}$band(VBP,RF) [expr {[bar_x RF 1] - 0.45}] [expr {$xvbt + 0.6}]
 set band(VBT,RF) $band(VBP,RF)
