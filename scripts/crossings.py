@@ -144,7 +144,8 @@ def rows_of(bench):
 # signoff runs
 
 BENCH_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: mismatch)?: (?P<figures>.+)$")
-FIGURE = re.compile(r"(\w+)=([^,]+)(?:, |$)")
+NUMBER = r"[-+]?(?:(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|nan|inf)"
+FIGURE = re.compile(rf"(\w+)=({NUMBER}(?:\.\.{NUMBER})?(?:\(sigma {NUMBER}\))?)(?:, |$)")
 ROW_LINE = re.compile(r"^row (?P<name>\w+), (?P<verdict>met|missed) on the \w+: (?P<value>[-+0-9.eE]+|nan)"
                       r"(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
 UNMEASURED = re.compile(r"^row (?P<name>\w+), not measured: (?P<why>.+)$")
@@ -196,18 +197,19 @@ def run_signoff(config, bench, corner):
 
 # block benches
 
+# a print line, or a meas line with its trigger and target times after the value
+PRINTED = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s+(?:targ|trig|from|to|at)=\s*{NUMBER})*\s*$")
+
+
 def numbers(lines):
     """The figures of kit.figures lines as numbers; a figure printed twice or unread fails."""
     values = {}
     for line in lines:
-        name, _, text = (part.strip() for part in line.partition("="))
-        try:
-            value = float(text)
-        except ValueError as error:
-            raise ParseError(f"unread figure line: {line}") from error
-        if name in values:
-            raise ParseError(f"figure {name} printed twice")
-        values[name] = value
+        if not (match := PRINTED.match(line)):
+            raise ParseError(f"unread figure line: {line}")
+        if match[1] in values:
+            raise ParseError(f"figure {match[1]} printed twice")
+        values[match[1]] = float(match[2])
     return values
 
 
@@ -337,11 +339,17 @@ signoff printed them.
 """
 
 
-def describe_run(command, jobs, minutes, options):
+def checkout():
+    """The commit and the files of the circuit, benches and runner that differ from it, taken before the runs."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "benches", "cells", "rtl", "sim",
                             "signoff", "soave", "scripts"], cwd=ROOT, capture_output=True, text=True).stdout.split()
-    changed = [word for word in dirty if "/" in word]
+    if not commit:
+        raise SystemExit("no git commit to record the run against")
+    return commit, [word for word in dirty if "/" in word]
+
+
+def describe_run(command, jobs, minutes, options, commit, changed):
     text = (f"The tables come from ``{command}`` on commit {commit}, run on "
             f"{datetime.date.today().isoformat()} with {jobs} parallel simulations ({minutes:.0f} min). Every run used "
             f"the [spice] options ``{options}``.")
@@ -358,6 +366,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     start = time.monotonic()
+    commit, changed = checkout()
     config = write_config()
     options = kit.spice_options()
     benches = BENCHES + (FULL_BENCHES if args.full else [])
@@ -373,7 +382,7 @@ def main(argv=None):
             print(f"{name} {corner}: {status(result)}", flush=True)
 
     command = "python3 scripts/crossings.py" + (" --full" if args.full else "") + f" -j {args.jobs}"
-    run = describe_run(command, args.jobs, (time.monotonic() - start) / 60, options)
+    run = describe_run(command, args.jobs, (time.monotonic() - start) / 60, options, commit, changed)
     (ROOT / args.page).write_text(page(results, benches, run))
     failed = [key for key, result in results.items() if result.error]
     print(f"wrote {args.page}; {len(failed)} of {len(results)} runs failed to run")
