@@ -18,6 +18,7 @@ Not a sign-off. Schematic of soave_bias, soave_preamp, soave_ladder, soave_latch
 OFFSET = """offset fs_hot mismatch: centre_mv=-1.3594..-0.14062(sigma 0.862), bracket_repeats=1
 row centre_offset, met on the schematic: 1.657282 mV (at least 0, at most 2) at fs_hot, sigma of 30 samples; 30 values
 row offset_search_repeats, not measured: 1 of 30 runs gave no value
+Not a sign-off. Schematic of soave_bias, soave_ladder, soave_latch; runs in build/x/spec
 """
 
 
@@ -30,6 +31,7 @@ def test_signoff_lines_known_answer():
     assert result.verdicts["tail_headroom"] == ("met", pytest.approx(0.3374789), "V", "at least 0.3")
     assert result.verdicts["pair_saturation"][:2] == ("missed", pytest.approx(-0.023))
     assert crossings.status(result) == "missed pair_saturation"
+    assert crossings.extracted(result) == "none"
 
 
 def test_signoff_mismatch_and_unmeasured_rows():
@@ -38,6 +40,7 @@ def test_signoff_mismatch_and_unmeasured_rows():
     assert result.verdicts["centre_offset"][:3] == ("met", pytest.approx(1.657282), "mV")
     assert result.verdicts["offset_search_repeats"][0] == "not measured"
     assert crossings.status(result, ["centre_offset"]) == "not measured offset_search_repeats"
+    assert crossings.extracted(result) == "soave_preamp"
 
 
 def test_garbled_or_missing_signoff_output_fails():
@@ -47,6 +50,8 @@ def test_garbled_or_missing_signoff_output_fails():
         crossings.parse_signoff(HEADROOM.replace("tail_v=0.33748,", "tail_v=0.33748;"), "headroom", "ss_cold")
     with pytest.raises(crossings.ParseError, match="no figures"):
         crossings.parse_signoff(HEADROOM.splitlines()[1], "headroom", "ss_cold")
+    with pytest.raises(crossings.ParseError, match="schematic blocks"):
+        crossings.parse_signoff(HEADROOM.replace("Not a sign-off", "A sign-off"), "headroom", "ss_cold")
     with pytest.raises(crossings.ParseError, match="in a run at"):
         crossings.parse_signoff(HEADROOM, "headroom", "ff_cold")
 
