@@ -7,7 +7,7 @@ JOBS ?= 8
 
 all: build signoff
 
-build: encoder top
+build: encoder top layout
 
 encoder: $(ENCODER)
 
@@ -24,6 +24,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	$(SIGNOFF) run signoff/soave_preamp.toml
 	$(SIGNOFF) run signoff/soave.toml
 
 test: build unit signoff
