@@ -22,7 +22,7 @@ let stop_time = (edge * 100 + 70) * 1n
 stop when time > $&stop_time
 tran 0.5n 3u
 
-repeat 6
+repeat 5
   let decision = v(t8)[length(v(t8)) - 1]
   if decision gt 0.9
     let high = (low + high) / 2
@@ -38,8 +38,8 @@ repeat 6
   resume
 end
 
-* Both ends of the final bracket are decided at once and again five clocks later. The bracket is 0.19 mV wide,
-* because within about 0.1 mV of its threshold the latch follows its decisions of the clocks before.
+* Both ends of the 0.375 mV bracket are decided at once and again five clocks later. Within about 0.1 mV of its
+* threshold the latch's decision depends on its input over the clocks before, so a narrower bracket does not repeat.
 let decision = v(t8)[length(v(t8)) - 1]
 if decision gt 0.9
   let high = (low + high) / 2
