@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import datetime
 import re
+import shutil
 import subprocess
 import sys
 import textwrap
@@ -20,6 +21,11 @@ from soave import kit  # noqa: E402
 ROOT = kit.ROOT
 CONFIG = Path("signoff/soave.toml")
 FOLDER = Path("build/crossings")
+
+# The runs read a copy of the checkout taken at the start, because a configuration, cell or layout that changes
+# in the checkout during a 30 minute run would otherwise reach only the runs that start after it.
+TREE = ROOT
+COPIED = ["signoff", "cells", "benches", "soave", "tests/faults", "rtl", "sim", "build/encoder", "build/layout"]
 
 CROSSINGS = ["ss_cold", "ss_cold_rlow", "ss_hot", "ff_hot_1v62", "ff_hot_1v62_rhigh", "ff_hot_rhigh", "ff_cold",
              "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
@@ -90,7 +96,7 @@ class ParseError(ValueError):
 
 def load(path):
     """A configuration with its includes, as lists of corners and specification rows."""
-    data = tomllib.loads((ROOT / path).read_text())
+    data = tomllib.loads((TREE / path).read_text())
     corners = list(data.get("corner", []))
     specs = [dict(row, origin=Path(path).name) for row in data.get("spec", [])]
     if "include" in data:
@@ -120,9 +126,9 @@ def write_config():
                 raise SystemExit(f"corner {name} differs between {CONFIG} and soave/kit.py")
     added = [corner_entry(name) for name in CROSSINGS if name not in known]
     path = FOLDER / "soave_crossings.toml"
-    (ROOT / path).parent.mkdir(parents=True, exist_ok=True)
-    (ROOT / path).write_text(f'include = "{CONFIG}"\n\n' + "\n".join(added))
-    done = subprocess.run(["signoff", "validate", str(path)], cwd=ROOT, capture_output=True, text=True)
+    (TREE / path).parent.mkdir(parents=True, exist_ok=True)
+    (TREE / path).write_text(f'include = "{CONFIG}"\n\n' + "\n".join(added))
+    done = subprocess.run(["signoff", "validate", str(path)], cwd=TREE, capture_output=True, text=True)
     if done.returncode:
         raise SystemExit(f"signoff refuses {path}: {done.stdout}{done.stderr}")
     return path
@@ -182,16 +188,16 @@ def parse_signoff(text, bench, corner):
 
 
 def extracted(result):
-    cells = tomllib.loads((ROOT / CONFIG).read_text())["library"]["cells"]
+    cells = tomllib.loads((TREE / CONFIG).read_text())["library"]["cells"]
     return ", ".join(cell for cell in cells if cell not in result.schematic) or "none"
 
 
 def run_signoff(config, bench, corner):
     out = FOLDER / "signoff" / f"{bench}_{corner}"
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "-j", "1", "--out", str(ROOT / out)]
     if bench in SAMPLES:
         command += ["--samples", str(SAMPLES[bench])]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=4 * 3600)
+    done = subprocess.run(command, cwd=TREE, capture_output=True, text=True, timeout=4 * 3600)
     (ROOT / out).mkdir(parents=True, exist_ok=True)
     (ROOT / out / "sim.txt").write_text(done.stdout + done.stderr)
     try:
@@ -236,9 +242,9 @@ def judge(values, limits):
 
 def run_block(block, corner, options):
     bench, limits = BLOCKS[block]
-    path = ROOT / "benches" / "blocks" / f"{bench}.cir"
+    path = TREE / "benches" / "blocks" / f"{bench}.cir"
     try:
-        text = kit.run(path.read_text().replace("$ROOT", str(ROOT)), ROOT / FOLDER / "blocks" / f"{bench}_{corner}",
+        text = kit.run(path.read_text().replace("$ROOT", str(TREE)), ROOT / FOLDER / "blocks" / f"{bench}_{corner}",
                        bench, options=options, **kit.CORNERS[corner])
         values = numbers(kit.figures(text))
     except (kit.SimulationError, ParseError, OSError) as error:
@@ -371,8 +377,14 @@ def describe_run(command, jobs, minutes, options, commit, changed):
     return textwrap.fill(text, 116)
 
 
-def layouts():
-    return {path.name: path.stat().st_mtime_ns for path in sorted((ROOT / "build" / "layout").glob("*.gds"))}
+def snapshot():
+    tree = ROOT / FOLDER / "tree"
+    shutil.rmtree(tree, ignore_errors=True)
+    for name in COPIED:
+        if not (ROOT / name).is_dir():
+            raise SystemExit(f"no {name} to copy: make build first")
+        shutil.copytree(ROOT / name, tree / name)
+    return tree
 
 
 def main(argv=None):
@@ -383,10 +395,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     start = time.monotonic()
+    global TREE
     commit, changed = checkout()
-    drawn = layouts()
+    TREE = snapshot()
     config = write_config()
-    options = kit.spice_options()
+    options = kit.spice_options(TREE / CONFIG)
     benches = BENCHES + (FULL_BENCHES if args.full else [])
     tasks = [(bench, corner) for bench in reversed(benches) for corner in CROSSINGS]
     tasks += [(block, corner) for block in BLOCKS for corner in CROSSINGS]
@@ -401,12 +414,8 @@ def main(argv=None):
 
     command = "python3 scripts/crossings.py" + (" --full" if args.full else "") + f" -j {args.jobs}"
     run = describe_run(command, args.jobs, (time.monotonic() - start) / 60, options, commit, changed)
-    moved = layouts() != drawn
-    if moved:
-        run += ("\n\nThe layouts under build/layout were rewritten during the run, so the signoff benches may not all"
-                " have simulated the same extraction, and the run does not count.")
     (ROOT / args.page).write_text(page(results, benches, run))
-    failed = [key for key, result in results.items() if result.error] + (["layout"] if moved else [])
+    failed = [key for key, result in results.items() if result.error]
     print(f"wrote {args.page}; {len(failed)} of {len(results)} runs failed to run")
     return 1 if failed else 0
 
