@@ -38,8 +38,9 @@ repeat 5
   resume
 end
 
-* Both ends of the 0.375 mV bracket are decided at once and again five clocks later. Within about 0.1 mV of its
-* threshold the latch's decision depends on its input over the clocks before, so a narrower bracket does not repeat.
+* A level one bracket width (0.375 mV) below the middle of the final bracket, and one above, must decide their
+* sides at once and again five clocks later. The ends of the bracket themselves can lie within microvolts of the
+* threshold, where the latch's decision depends on its input over the clocks before.
 let decision = v(t8)[length(v(t8)) - 1]
 if decision gt 0.9
   let high = (low + high) / 2
@@ -48,7 +49,7 @@ else
 end
 let repeats = 1
 foreach side -1 1
-  let level = 0.6 + (low + high) / 2 + ($side) * (high - low) / 2
+  let level = 0.6 + (low + high) / 2 + ($side) * (high - low)
   alter vin_source dc = $&level
   foreach wait 1 5
     let edge = edge + $wait

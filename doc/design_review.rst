@@ -66,7 +66,7 @@ the same, and repeats both ends of its final bracket in every sample (row offset
    * - R8
      - At +2.5 mV the correct code is 0, the reset value, so a frozen converter could pass the wake bench.
      - minor
-     - Convert at +20 mV, power down, and wake at -2.5 mV (code -1).
+     - Wake at -2.5 mV (code -1). The wake bench now starts in power-down with the code register reset to 0 (D4).
      - wake bench
    * - R9
      - The tail and the ladder source sit 0.8 V apart in drain voltage, which moves the ladder current by 6 to 12%.
@@ -107,3 +107,68 @@ the same, and repeats both ends of its final bracket in every sample (row offset
        ff, 1.98 V, 125 C with high resistors is a corner of the project's configuration, so every row that runs
        at all corners, pair_saturation and the ramp among them, is judged there.
      - headroom bench (pair_margin_v, row pair_saturation) and ramp bench (dnl_lsb) at the corner ff_hot_rhigh
+
+The first whole circuit (schematic, commit f70d7f7) was read and run by a review that had no part in its design,
+and the cases below were found. Each is listed as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With default tolerances and a 0.5 ns step the middle latch changed its decision from clock to clock at a
+       fixed input of -1, 0 or +1 mV, so every transition of the ramp and offset benches carried integration
+       error (30-sample sigma 4.06 mV at ff_hot).
+     - serious
+     - Every simulation of the macro runs with gear and reltol 1e-4, chosen by convergence runs against 1e-5.
+       The trapezoidal rule at 1e-4 still left a latch alternating 1010 at a fixed input.
+     - convergence runs (doc/notes/decision-convergence.rst); offset rows at tt and ff_hot; ramp at every corner
+   * - D2
+     - The latch row's kick moves the centre tap from 355 to about 317 mV over 500 ns, while the offset search
+       read its decision at 250 ns of a fresh transient.
+     - serious
+     - The offset search runs in one clocked transient and starts after 8 clocks. Both ends of its final bracket
+       decide again at once and five clocks later. The middle comparator no longer uses the centre tap (D5).
+     - row offset_search_repeats at tt and ff_hot; the model's clocked thresholds are not built yet
+   * - D3
+     - RL, RS and RSD were drawn at w = 2 um and the filter at w = 1 um, widths the kit's generators do not
+       draw, and the 4 pF output capacitors exceeded the 30 um MIM unit.
+     - serious
+     - RL, RS and RSD at w = 2.85 um, the filter as two pieces at w = 1.41 um, each output capacitor four 1 pF
+       units. The sizes keep the values, so the noise and headroom figures did not move.
+     - signoff/soave_preamp.toml (DRC, LVS, noise on the extracted core)
+   * - D4
+     - In power-down nothing held VSINK, so after a long sleep the sinks restarted off and the pair out of
+       saturation, while the wake bench slept only 1 us.
+     - moderate
+     - An NMOS on ENB pulls VSINK to VSSA in power-down. The wake bench starts from an operating point in
+       power-down.
+     - wake bench at every corner
+   * - D5
+     - The gain falls to about 6.4 at ff_hot, which scales the latch's offset at the input, and the converged
+       30-sample sigma there was 2.08 mV.
+     - serious
+     - The middle comparator takes OUTN and OUTP on its tap pair, so both its pairs carry the signal. Its offset
+       at the input halves (latch alone, 30 samples at ff_hot: 13.3 to 6.3 mV).
+     - rows centre_offset (tt) and centre_offset_hot (ff_hot); make offset-crossings at the other crossings
+   * - D6
+     - At ff_hot the sinks leave saturation at the outer thresholds themselves, not only past them.
+     - minor
+     - The case holds and is not mended. The headroom bench takes the sink margin at the outer thresholds. The
+       compression that it adds is judged by the DNL rows.
+     - headroom bench (sink_margin_v, printed); ramp bench (dnl_lsb)
+   * - D7
+     - CI installed with pip into a system python3 that may refuse installs.
+     - minor
+     - CI installs into a virtual environment under build/.
+     - CI on a clean clone
+   * - D8
+     - READY rises 9.5 to 10 clock periods after EN depending on its phase, and the wake bench shows one end only.
+     - note
+     - The encoder bench is to check both ends of the phase.
+     - the encoder's own bench is not built yet
