@@ -33,74 +33,74 @@ Results
      - Noise figure (dB)
    * - 800
      - 1200
-     - 24.35
-     - 13.32
+     - 35.21
+     - 13.31
      - 4.72
    * - 1200
      - 1800
-     - 22.34
+     - 32.35
      - 14.50
      - 4.33
    * - 1600
      - 2400
-     - 21.25
+     - 30.79
      - 15.25
      - 4.09
    * - 2000
      - 3000
-     - 20.56
+     - 29.81
      - 15.79
      - 3.93
    * - 2400
      - 3600
-     - 20.08
+     - 29.12
      - 16.19
      - 3.82
    * - 2800
      - 4200
-     - 19.72
+     - 28.61
      - 16.50
-     - 3.74
+     - 3.75
    * - **3200**
      - **4800**
-     - **19.44**
+     - **28.22**
      - **16.76**
      - **3.69**
    * - 4000
      - 6000
-     - 19.04
+     - 27.63
      - 17.16
-     - 3.63
+     - 3.64
    * - 4800
      - 7200
-     - 18.74
+     - 27.21
      - 17.47
-     - 3.62
+     - 3.63
    * - 6400
      - 9600
-     - 18.33
+     - 26.63
      - 17.92
-     - 3.69
+     - 3.70
    * - 8000
      - 12000
-     - 18.03
+     - 26.21
      - 18.25
-     - 3.85
+     - 3.86
    * - 11200
      - 16800
-     - 17.61
+     - 25.61
      - 18.74
      - 4.30
    * - 16000
      - 24000
-     - 17.16
+     - 24.97
      - 19.27
      - 5.05
 
 The lowest noise figure is 3.62 dB at W = 4800 um, and the smallest width within 0.1 dB of it is W = 3200 um
 (3.69 dB), which is the width kept in the cell. Its gate area of 4800 um2 for each device is well above the
-370 um2 that the offset budget needs, so the area floor does not bind. The loads come out at w = 2 um,
-l = 19.44 um. The sweep's cell carries the 4 pF load capacitors of each output, and the testbench adds 1 pF for
+370 um2 that the offset budget needs, so the area floor does not bind. The loads come out at w = 2.85 um,
+l = 28.22 um (the cell has 28.2 um). The sweep's cell carries the 4 pF load capacitors of each output, and the testbench adds 1 pF for
 the latch row and its wiring.
 
 Before the output sinks were added the same sweep kept 2800 um at 3.30 dB, with its lowest point of 3.23 dB at
