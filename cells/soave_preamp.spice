@@ -17,7 +17,8 @@ XRLN OUTN VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=28.2
 * current sinks (R5, S1), which take a third of the pair current past the loads, so that the output common mode
 * sits at 0.36 V at tt, not 0.54 V, while RL alone sets the gain; W/L 2 at L 4 in units of 8 by 4, vdsat near
 * 0.13 V at tt, so that sink and degeneration need about 0.21 V and the pair keeps saturation at ff, 125 C, high
-* resistors
+* resistors. The low-side sink leaves saturation at the outer thresholds themselves at ff_hot (48 mV short), which
+* compresses the outer steps that the DNL rows judge.
 XSINKP OUTP VSINK SRCP VSSA sky130_fd_pr__nfet_01v8 L=4 W=112 nf=14 ad=32.48 as=32.48 pd=232.12 ps=232.12
 * matched to XSINKP
 XSINKN OUTN VSINK SRCN VSSA sky130_fd_pr__nfet_01v8 L=4 W=112 nf=14 ad=32.48 as=32.48 pd=232.12 ps=232.12
