@@ -373,7 +373,8 @@ def describe_run(command, jobs, minutes, options, commit, changed):
             f"{datetime.date.today().isoformat()} with {jobs} parallel simulations ({minutes:.0f} min). Every run used "
             f"the [spice] options ``{options}``.")
     if changed:
-        text += (" The working tree differed from that commit in " + ", ".join(changed) + ", which are part of this run.")
+        text += (" The working tree differed from that commit in " + ", ".join(changed) +
+                 (", which are" if len(changed) > 1 else ", which is") + " part of this run.")
     return textwrap.fill(text, 116)
 
 
