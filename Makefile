@@ -1,4 +1,6 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 SIGNOFF ?= signoff
 ENCODER = build/encoder/soave_encoder.vvp
 JOBS ?= 8

@@ -1,6 +1,6 @@
 .include $ROOT/cells/soave_latch.spice
 
-.param cm=0.32 rin=2k rtap=10k ctap=55f
+.param cm=0.32 rin=2k rtap=10k ctap=0.86p
 
 * supplies and controls
 vdda vdda 0 {vdd}
@@ -13,21 +13,20 @@ vclk clksrc 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 rclk clksrc clk 50
 
 * difference (INP - INN) - (REFP - REFN) per cycle: +2, -2, +0.5, -0.5 mV at the centre, +-120 mV about
-* the outer taps, then saturated. Kick-back on bare 55 fF taps moves the outer thresholds by tens of mV,
-* so the outer cycles keep a wide margin and latch_ramp measures that threshold.
+* the outer taps, then saturated.
 vin ind 0 pwl(0 2m 100n 2m 101n -2m 200n -2m 201n 0.5m 300n 0.5m 301n -0.5m 400n -0.5m 401n 400m
 + 500n 400m 501n 160m 600n 160m 601n -160m 700n -160m 701n -400m 800n -400m 801n 400m 900n 400m 901n -400m)
 vref refd 0 pwl(0 0 400n 0 401n 280m 600n 280m 601n -280m 800n -280m 801n -280m 900n -280m 901n 280m)
 
-* preamplifier outputs, 1 pF each
+* preamplifier outputs as in the macro, 4 pF of MIM and the latch row
 binp inpsrc 0 v={cm + v(ind)/2}
 binn innsrc 0 v={cm - v(ind)/2}
 rinp inpsrc inp {rin}
 rinn innsrc inn {rin}
-cinp inp 0 1p
-cinn inn 0 1p
+cinp inp 0 5p
+cinn inn 0 5p
 
-* taps, 55 fF each
+* taps as in the macro, 0.8 pF of decoupling, two latch gates and wiring
 brefp refpsrc 0 v={cm + v(refd)/2}
 brefn refnsrc 0 v={cm - v(refd)/2}
 rrefp refpsrc refp {rtap}
