@@ -23,8 +23,7 @@ XTAIL TAIL CLKL VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16
 CTAIL TAIL VSSA 1f
 
 * input pairs, XP collects INN and REFP so that XP wins when INP - INN > REFP - REFN
-* lvt, since the inputs sit near 0.6 V at ss_cold and a standard pair on 1.62 V does not decide
-* WL 9 um2 holds the latch near 9 mV sigma, about 1.2 mV at the input, without a larger kick
+* WL 9 um2 without a larger kick, 11.6 mV sigma at tt in a 30-sample block run, 5.3 mV as the middle latch
 XINP XN INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * matched to INP
 XINN XP INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
