@@ -3,6 +3,10 @@ soave sleep: en low with the clock running, mean over 10 clocks after 1 us
 .include ../cells/soave.spice
 * KLU, which ran a 2 us slice of the ramp in 78 s against 111 s with the default solver
 .options klu
+* The mean of under a nanoampere at tt is taken under clock edges of tens of microamperes, so this bench, which
+* reads no latch decision, runs the trapezoidal rule at reltol 1e-6. At tt gear at 1e-4 gave -2.7 nA, the
+* trapezoidal rule at 1e-4 -0.24 nA, and at 1e-6 and 1e-7 0.85 nA.
+.options method=trap reltol=1e-6
 
 * the macro with its encoder
 xdut vdda 0 vddd 0 vin vref ibias clk en rst_n code0 code1 code2 code3 ready soave

@@ -172,3 +172,36 @@ and the cases below were found. Each is listed as above.
      - note
      - The encoder bench is to check both ends of the phase.
      - the encoder's own bench is not built yet
+
+The first runs at the crossings of the specification's ranges (doc/crossings.rst) added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The latch's block bench decided two cycles about the outer tap pair wrongly at ff_hot_rhigh, ff_cold,
+       fs_cold and fs_hot, while the convert bench of the macro met there.
+     - minor
+     - The bench drove bare 55 fF taps, which kicked by about 240 mV. It now loads taps and inputs as the macro
+       does (doc/notes/latch-bench-bare-taps.rst).
+     - latch_tran at every crossing
+   * - C2
+     - The preamplifier's output common mode falls under the 0.35 V that the block bench asks for the sinks'
+       0.21 V and half the outer tap, at five cold or low-resistor crossings.
+     - minor
+     - Not mended. The headroom bench's sink margin at the outer thresholds is positive at those crossings, and
+       the convert bench meets there. The misses stand in signoff/pending.
+     - preamp_op and headroom at every crossing
+   * - C3
+     - A convert run at sf_hot on the schematic preamplifier with the trapezoidal rule read codes -4 to -1 as -8
+       to -5 between -21 and -5 mV (5 code faults).
+     - moderate
+     - Not reproduced with gear on the extracted core, where convert meets at every crossing. The cause was not
+       found, and the case stands in signoff/pending until a run with the latch outputs saved explains it.
+     - convert at every crossing
