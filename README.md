@@ -21,53 +21,82 @@ and a 10 uA bias current come from the chip.
 
 A PMOS differential pair of gain 8 (pfet_01v8_lvt, its n-well on its common source) drives 15 StrongARM latches.
 Its loads are res_high_po to VSSA, and degenerated NMOS sinks take a third of the pair current past them, so that
-the output common mode sits at 0.36 V and the pair stays saturated at fast, hot corners.
+the output common mode sits at 0.36 V and the pair stays saturated at fast, hot corners. At ff_hot the low-side
+sink leaves saturation at the outer thresholds themselves (48 mV short in the headroom bench), and the DNL rows
+judge the compression that this adds.
 Each latch has two PMOS input pairs and compares the preamplifier's output with a tap pair of a res_high_po
 ladder fed from a tail-mirrored current, decides on the falling edge of CLK and holds its decision in an SR latch.
+The middle latch takes OUTN and OUTP crosswise on its tap pair instead of the centre tap twice, so both of its
+pairs carry the signal, its offset at the input halves, and its threshold stays at zero without the ladder.
 The encoder applies three-input majority bubble correction, counts the ones less 8 and registers the two's
 complement code on the rising edge. READY rises on the tenth rising edge at which EN is registered high.
+In power-down every bias node is held: VBP and the tail gates at VDDA, the IBIAS diode's gate and the sinks' gate
+VSINK at VSSA.
+
+The preamplifier core is drawn in Magic (layout/soave_preamp.tcl, doc/preamp_layout.png), 234 by 233 um, with its
+pair as a two-row common centroid of 160 fingers with dummies in its own n-well. The ladder, the latches and the
+bias block are simulated from their schematics with estimated wire loads.
+
+The macro has no feedback amplifier and no self-biased block: the preamplifier is open loop and every bias is a
+mirror of IBIAS from the chip. So the specification's checks of stability and start-up have no loop to judge, and
+a loop added later needs its own row.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/soave.toml` of commit f70d7f7, run by `bash .ci/run` in a
-fresh clone on 2026-12-25 on 8 cores (25 min 1 s). Every block was simulated from its schematic netlist with
-estimated wire loads, because no block is drawn yet. A row is met where every corner it names meets its limit. The
-corner ff_hot_rhigh (ff, 1.98 V, 125 C, resistors and capacitors high) is the project's own: it is the crossing of
-the specification's ranges where the input pair has least room.
+The figures below come from the signoff run that `bash .ci/run` made in a fresh clone of commit 3e3729d on
+2026-12-25 on 8 cores (21 min 45 s for the whole CI job), with the preamplifier simulated from its extracted
+layout and the ladder, latches and bias block from their schematics. That run missed one row, sleep_current,
+whose mean current at tt and ss_cold came out a few nanoamperes below zero under gear's integration of the clock
+edges. The sleep bench now runs the trapezoidal rule at reltol 1e-6, and its row is quoted from
+`signoff sim signoff/soave.toml sleep` of commit e0ff577. A row is met where every corner it names meets its
+limit. The corner ff_hot_rhigh (ff, 1.98 V, 125 C, resistors and capacitors high) is the project's own: it is the
+crossing of the specification's ranges where the input pair has least room.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_rhigh | Status |
 |---|---|---|---|---|---|---|
 | Converter function (code faults, 128-clock ramp) | 0 | 0 | 0 | 0 | 0 | met |
-| Noise figure from 600 ohm, 100 kHz to 10 MHz | at most 6 dB | 4.02 dB | 3.37 dB | 4.75 dB | 4.47 dB | met |
-| Window-centre offset sigma, 30 mismatch samples | at most 2 mV | 1.76 mV | | | | met |
-| DNL, 256-clock ramp | within ±0.5 LSB | -0.09 to 0.20 | -0.03 to 0.04 | -0.06 to 0.20 | -0.13 to 0.26 | met |
-| Wake-up to the first correct code | at most 1000 ns | 380 ns | 380 ns | 380 ns | 380 ns | met |
-| Analog current powered down | at most 2 uA | 0.005 uA | 0.010 uA | 0.017 uA | 0.017 uA | met |
+| Noise figure from 600 ohm, 100 kHz to 10 MHz | at most 6 dB | 4.08 dB | 3.42 dB | 4.81 dB | 4.51 dB | met |
+| Window-centre offset sigma, 30 mismatch samples | at most 2 mV | 1.01 mV | | | | met |
+| DNL, 256-clock ramp | within ±0.5 LSB | -0.08 to 0.13 | -0.02 to 0.05 | -0.07 to 0.19 | -0.13 to 0.27 | met |
+| Wake-up to the first correct code, from power-down | at most 1000 ns | 480 ns | 580 ns | 480 ns | 480 ns | met |
+| Analog current powered down | at most 2 uA | 0.0009 uA | 0.0005 uA | 0.014 uA | 0.014 uA | met |
 | Active supply current at 10 MS/s | at most 0.6 mA | 0.451 mA | | | | met |
-| Tail source-drain voltage across the window | at least 0.3 V | 0.727 V | 0.336 V | 1.166 V | 1.164 V | met |
+| Tail source-drain voltage across the window | at least 0.3 V | 0.728 V | 0.337 V | 1.167 V | 1.164 V | met |
 | Model transition levels against transistors | at most 0.3 LSB | | | | | pending, no model yet |
 | Encoder bench, reset test, flow slack and routing | | | | | | pending, not built yet |
-| Noise figure at tt (stretch) | at most 4.5 dB | 4.02 dB | | | | met |
-| Mean LSB (stretch) | 3.5 to 6.5 mV | 5.33 mV | 4.49 mV | 5.83 mV | 6.32 mV | met |
-| Input pair saturation margin at the outer thresholds (project row) | at least 0 V | 0.448 V | 0.685 V | 0.159 V | 0.023 V | met |
-| Offset search repeats its bracket (project row) | 1 in every sample | 1 | | | | met |
+| Noise figure at tt (stretch) | at most 4.5 dB | 4.08 dB | | | | met |
+| Mean LSB (stretch) | 3.5 to 6.5 mV | 5.30 mV | 4.45 mV | 5.86 mV | 6.29 mV | met |
+| Window-centre offset sigma at ff_hot, 30 samples (project row) | at most 2 mV | | | 1.36 mV | | met |
+| Input pair saturation margin at the outer thresholds (project row) | at least 0 V | 0.448 V | 0.684 V | 0.159 V | 0.023 V | met |
+| Offset search repeats outside its bracket (project row) | 1 in every sample | 1 | | 1 | | met |
 
-Figures printed beside the rows and not judged: nf_outer_db 9.7 dB at tt (9.6, 9.7 and 9.6 dB at ss_cold, ff_hot
-and ff_hot_rhigh), ready_ns 982.5 to 982.6 ns, the ladder midpoint less the output common mode, 1 mV at tt
-(8, -4 and -5 mV), and the sinks' margin over their saturation voltage at the outer thresholds, -8 mV at tt (36,
--63 and -28 mV): a little past the outer thresholds the sinks leave saturation at all but the cold corner, and the
-DNL rows judge the compression that adds. The planted fault, the IBIAS series switch with its gate on VDDA, fails
-the sleep_current row as it should.
+The drawn preamplifier has a configuration of its own, signoff/soave_preamp.toml, which passed in the same CI job
+(SIGNOFF PASS): zero DRC errors in Magic and in the kit's KLayout deck, LVS matched, capacitance extracted
+(54 587 um2), and a noise figure of 4.08 dB at tt, 3.43 dB at ss_cold and 4.82 dB at ff_hot for the extracted
+core alone, loaded by the latch row in reset. Its planted fault, the pair's well tie left out, fails LVS as it
+should. The macro's planted fault, the IBIAS series switch with its gate on VDDA, fails sleep_current.
 
-The active current rose from 0.424 to 0.451 mA and the noise figure at tt from 3.65 to 4.02 dB when the sinks went
-in (the run of bfc5d8d against the run of e6d7f2c), the price of keeping the pair saturated at ff_hot_rhigh. Every part of
-the specification that is not built yet stands in signoff/pending: the real-number model, the encoder's own bench
-and flow, the drawn preamplifier core and three of the four planted faults. So does one open question about the
-offset row: near its threshold the middle comparator's decision at a fixed input changes from cycle to cycle, so
-the offset depends on which decision the search reads (the third, here; the second gave a sigma of 1.60 mV). The
-transient benches run with ngspice's KLU solver, which cut CI from 29 min 26 s (run of e6d7f2c, default solver) to
-25 min. The solver alone moved one transition of the tt ramp by one ramp step and 10 of the 30 offset samples by
-up to 1.2 mV (sigma 1.73 mV before), which points the same way. The datasheet is doc/datasheet.rst.
+Figures printed beside the rows and not judged: nf_outer_db 9.69 dB at tt (9.63, 9.76 and 9.73 dB at ss_cold,
+ff_hot and ff_hot_rhigh), ready_ns 982.5 ns at every corner, the ladder midpoint less the output common mode,
+1 mV at tt (7, -4 and -5 mV), and the sinks' margin over their saturation voltage at the outer thresholds, 8 mV
+at tt (53, -48 and -8 mV).
+
+Every simulation of the macro runs with the gear method at reltol 1e-4, because at the default trapezoidal rule
+and reltol of 1e-3 the middle latch changed its decision from clock to clock at a fixed input. Convergence runs
+against reltol 1e-5 moved no offset sample and one ramp transition by one ramp step
+(doc/notes/decision-convergence.rst). The offset search runs in one clocked transient after 8 clocks of settling,
+so it reads decisions with the ladder in its clocked steady state, and it checks the levels one bracket width
+either side of its result at once and five clocks later. The crosswise middle latch brought the offset sigma at
+ff_hot from 2.08 to 1.36 mV (doc/notes/centre-offset-hot.rst).
+
+Every block's shortest bench, the convert bench and the headroom bench have run at the eleven crossings of the
+supply, temperature, process and resistor ranges (doc/crossings.rst, make crossings). The convert bench met at
+every crossing. The thinnest margins there are the tail's 0.337 V at ss_cold against 0.3 V, the pair's 0.023 V
+at ff_hot_rhigh against 0 V, and a mean LSB of 6.32 mV at ff, 1.62 V, 125 C with high resistors against the
+stretch limit of 6.5 mV. The block bench's own margin for the preamplifier's output common mode is missed at five
+crossings and stands in signoff/pending. Every part of the specification that is not built yet stands there too:
+the real-number model, the encoder's own bench and flow, and two of the four planted faults. The datasheet is
+doc/datasheet.rst.
 
 ## Ports
 
@@ -89,25 +118,32 @@ up to 1.2 mV (sigma 1.73 mV before), which points the same way. The datasheet is
 | Path | What it holds |
 |---|---|
 | cells/ | one SPICE subcircuit for each block, with the reason for each size beside its devices (soave_preamp, soave_ladder, soave_latch, soave_bias), and cells/soave.spice, the top netlist typed out by scripts/make_top.py |
+| layout/ | the Magic script that draws the preamplifier core from the kit's device generators |
 | rtl/ | the encoder in SystemVerilog; sim/ packs its ports into the two vectors that d_cosim takes |
 | benches/ | ngspice testbenches for signoff, one for each figure; benches/blocks/ holds the blocks' own short benches |
 | soave/ | measurement code: the noise integrator, the code reader and the DNL extractor, and the kit runner for block benches |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | the design review, the noise sweep of the input pair, the datasheet and the notes on design failures |
-| tests/ | unit tests of the measurement code, their inputs (tests/cases) and the planted fault (tests/faults) |
+| signoff/ | the two signoff configurations (soave, the macro, and soave_preamp, the drawn core), the locked limits and the pending list |
+| scripts/ | the top netlist's generator, the noise sweep, the corner crossings, and the datasheet and layout plots |
+| doc/ | the datasheet, the design review, the corner crossings, the noise sweep of the input pair and the notes on design failures |
+| tests/ | unit tests of the measurement code, their inputs (tests/cases) and the planted faults (tests/faults) |
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this machine, which runs every testbench at the typical, slow
-and fast corners and at ff_hot_rhigh, and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which CI
-prints. It also needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 and the SKY130 kit under PDK_ROOT.
+The project needs `signoff`, the sign-off command of this machine, which runs every testbench of the macro at the
+typical, slow and fast corners and at ff_hot_rhigh, checks DRC, LVS and extraction of the drawn core, and judges
+each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list in signoff/pending, which CI prints. It also needs
+ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and the SKY130 kit under PDK_ROOT.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the encoder for d_cosim and the top netlist, then runs `signoff run signoff/soave.toml` |
-| `make test` | the same build, the unit tests, then the signoff run; this is what CI runs |
+| `make` | builds the encoder for d_cosim, the top netlist and the preamplifier's layout, then runs `signoff run` on signoff/soave_preamp.toml and signoff/soave.toml |
+| `make test` | the same build, the unit tests, then both signoff runs; this is what CI runs |
+| `make layout` | draws the preamplifier core into build/layout/ |
 | `make noise-sweep` | the width sweep of the input pair (doc/noise_sweep.rst) |
-| `python3 -m soave.kit benches/blocks/NAME.cir [tt, ss_cold or ff_hot]` | one block bench at one corner |
+| `make crossings` | block benches, convert and headroom at every crossing of the specification's ranges (doc/crossings.rst) |
+| `make crossings-full` | the same with the ramp and the 30-sample offset mismatch run at every crossing |
+| `python3 -m soave.kit benches/blocks/NAME.cir [CORNER]` | one block bench at one corner |
 
-On a fresh machine, `bash .ci/run` installs what the project uses (make, pytest, and matplotlib for the noise sweep and the datasheet plots) and runs `make test`.
+On a fresh machine, `bash .ci/run` installs what the project uses (make and a Python virtual environment under
+build/ with pytest, and matplotlib for the noise sweep and the plots) and runs `make test`.
