@@ -10,8 +10,9 @@ vclk_source clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 ven en 0 {vdd}
 vin_source vin_s 0 0.6
 
-* The transient stops 20 ns after each falling edge, reads t8 and moves the source, then resumes. The latch row
-* kicks the ladder's taps off their operating point for about 500 ns, so the search starts after 8 clocks.
+* The transient stops 20 ns after each falling edge, reads t8 and moves the source, then resumes. The search
+* starts after 8 clocks, because the latch row's kick takes the macro about 500 ns from its operating point to
+* the clocked steady state.
 .control
 save v(t8)
 let settle = 8
