@@ -155,9 +155,12 @@ must change while CLK is high. RST_N clears the code and READY asynchronously.
 Corner crossings
 ----------------
 
-The block benches, the convert bench and the headroom bench have run at the eleven crossings of the specification's
-ranges, and the convert bench met at every one (doc/crossings.rst gives each figure and its run). The tail's least
-source-drain voltage there is 0.337 V (ss_cold) and the pair's least saturation margin 0.023 V (ff_hot_rhigh).
+The block benches, the convert, headroom and ramp benches and the 30-sample offset run have run at the eleven
+crossings of the specification's ranges (doc/crossings.rst gives each figure and its run). The convert bench met
+at every one and the offset sigma lay between 0.63 and 1.38 mV. The tail's least source-drain voltage there is
+0.337 V (ss_cold), the pair's least saturation margin 0.023 V (ff_hot_rhigh) and the largest mean LSB 6.33 mV
+(ff, 1.62 V, 125 C, high resistors). The ramp at fs_hot read bit 2 of the code low over four codes in one run
+and not in an earlier run of the same deck; the cause is not found.
 
 Not yet characterised
 ---------------------

@@ -202,6 +202,8 @@ The first runs at the crossings of the specification's ranges (doc/crossings.rst
      - A convert run at sf_hot on the schematic preamplifier with the trapezoidal rule read codes -4 to -1 as -8
        to -5 between -21 and -5 mV (5 code faults).
      - moderate
-     - Not reproduced with gear on the extracted core, where convert meets at every crossing. The cause was not
-       found, and the case stands in signoff/pending until a run with the latch outputs saved explains it.
-     - convert at every crossing
+     - Not mended. Convert met at every crossing with gear on the extracted core, but the ramp at fs_hot read
+       CODE[2] low from about -20 to 0 mV (codes -4 to -1 four low, DNL 1.39 LSB), while the identical deck had
+       read every code in an earlier run. A code bit that differs between identical runs points at the encoder's
+       co-simulation path. The cause was not found, and the case stands in signoff/pending.
+     - convert and ramp at every crossing

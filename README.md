@@ -89,13 +89,15 @@ so it reads decisions with the ladder in its clocked steady state, and it checks
 either side of its result at once and five clocks later. The crosswise middle latch brought the offset sigma at
 ff_hot from 2.08 to 1.36 mV (doc/notes/centre-offset-hot.rst).
 
-Every block's shortest bench, the convert bench and the headroom bench have run at the eleven crossings of the
-supply, temperature, process and resistor ranges (doc/crossings.rst, make crossings). The convert bench met at
-every crossing. The thinnest margins there are the tail's 0.337 V at ss_cold against 0.3 V, the pair's 0.023 V
-at ff_hot_rhigh against 0 V, and a mean LSB of 6.32 mV at ff, 1.62 V, 125 C with high resistors against the
-stretch limit of 6.5 mV. The block bench's own margin for the preamplifier's output common mode is missed at five
-crossings and stands in signoff/pending. Every part of the specification that is not built yet stands there too:
-the real-number model, the encoder's own bench and flow, and two of the four planted faults. The datasheet is
+Every block's shortest bench, the convert, headroom and ramp benches and the 30-sample offset run have run at the
+eleven crossings of the supply, temperature, process and resistor ranges (doc/crossings.rst, make crossings-full,
+69 min on 8 cores). The convert bench met at every crossing, and the offset sigma stayed between 0.63 and 1.38 mV.
+The thinnest margins there are the tail's 0.337 V at ss_cold against 0.3 V, the pair's 0.023 V at ff_hot_rhigh
+against 0 V, and a mean LSB of 6.33 mV at ff, 1.62 V, 125 C with high resistors against the stretch limit of
+6.5 mV. The ramp at fs_hot read the code's bit 2 low over four codes (DNL 1.39 LSB) although the same deck had
+read every code in an earlier run, and the block bench's own margin for the preamplifier's output common mode is
+missed at five crossings. Both stand in signoff/pending. Every part of the specification that is not built yet
+stands there too: the real-number model, the encoder's own bench and flow, and two of the four planted faults. The datasheet is
 doc/datasheet.rst.
 
 ## Ports
