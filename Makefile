@@ -1,11 +1,12 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 SIGNOFF ?= signoff
 ENCODER = build/encoder/soave_encoder.vvp
 JOBS ?= 8
 
-.PHONY: all build encoder top unit test signoff noise-sweep layout crossings crossings-full clean
+.PHONY: all build encoder top unit test signoff noise-sweep layout crossings crossings-full flow model-linearity model-yield datasheet-plots clean
 
 all: build signoff
 
@@ -42,6 +43,18 @@ crossings: build
 
 crossings-full: build
 	$(PYTHON) scripts/crossings.py --full -j $(JOBS)
+
+flow:
+	$(PYTHON) scripts/flow.py build/flow
+
+model-linearity: build
+	$(PYTHON) scripts/model_runs.py linearity -j $(JOBS)
+
+model-yield: build
+	$(PYTHON) scripts/model_runs.py yield -j $(JOBS)
+
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py
 
 clean:
 	rm -rf build

@@ -57,12 +57,12 @@ the same, and repeats both ends of its final bracket in every sample (row offset
      - READY rose on the eleventh clock edge (1.1 us) while the wake bench never read it.
      - serious
      - READY rises on the tenth rising edge at which EN is registered high, counting the registering edge.
-     - wake bench (ready_ns); the encoder's own bench is not built yet
+     - wake bench (ready_ns); encoder bench (READY on that edge, EN at both ends of CLK's high phase)
    * - R7
      - A bare tap kicks about 170 mV at evaluation against 70 mV on the outputs, which shrinks the thresholds.
      - serious
      - Each tap is decoupled to VSSA with a kit capacitor sized for the same kick in millivolts.
-     - ramp bench (dnl_lsb); the model's threshold scale is not built yet
+     - ramp bench (dnl_lsb); model bench at every corner (threshold scale from a clocked run, transition_error_lsb)
    * - R8
      - At +2.5 mV the correct code is 0, the reset value, so a frozen converter could pass the wake bench.
      - minor
@@ -82,7 +82,7 @@ the same, and repeats both ends of its final bracket in every sample (row offset
      - The encoder had no supply pins, so its leakage would land on VDDA unseen.
      - minor
      - The encoder has VDDD and VSSD.
-     - the encoder's flow and its power report are not built yet
+     - flow bench (power_uw from the flow's power report at both Liberty corners, in the datasheet)
    * - R12
      - The offset budget held only above geometry floors that the noise rule does not guarantee.
      - minor
@@ -134,7 +134,7 @@ and the cases below were found. Each is listed as above.
      - serious
      - The offset search runs in one clocked transient and starts after 8 clocks. Both ends of its final bracket
        decide again at once and five clocks later. The middle comparator no longer uses the centre tap (D5).
-     - row offset_search_repeats at tt and ff_hot; the model's clocked thresholds are not built yet
+     - row offset_search_repeats at tt and ff_hot; model bench (taps read after 8 clocks, row model_agreement)
    * - D3
      - RL, RS and RSD were drawn at w = 2 um and the filter at w = 1 um, widths the kit's generators do not
        draw, and the 4 pF output capacitors exceeded the 30 um MIM unit.
@@ -170,8 +170,8 @@ and the cases below were found. Each is listed as above.
    * - D8
      - READY rises 9.5 to 10 clock periods after EN depending on its phase, and the wake bench shows one end only.
      - note
-     - The encoder bench is to check both ends of the phase.
-     - the encoder's own bench is not built yet
+     - The encoder bench checks both ends of the phase, and the datasheet gives READY's delay as a range.
+     - encoder bench (row encoder_bench)
 
 The first runs at the crossings of the specification's ranges (doc/crossings.rst) added these cases.
 

@@ -11,7 +11,7 @@ class CodeError(ValueError):
     pass
 
 
-def read_table(path, stop=None):
+def read_table(path, stop=None, required=COLUMNS):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name.
 
     Vector names are taken as ngspice writes them, v(name) or name. A run that ends short of stop fails."""
@@ -22,7 +22,7 @@ def read_table(path, stop=None):
     if not rows:
         raise CodeError(f"{path}: empty table")
     names = [name.lower().removeprefix("v(").removesuffix(")") for name in rows[0]]
-    if missing := [name for name in COLUMNS if name not in names]:
+    if missing := [name for name in required if name not in names]:
         raise CodeError(f"{path}: no column {', '.join(missing)} in the header {' '.join(rows[0])}")
     columns = {name: [] for name in names}
     for number, row in enumerate(rows[1:], 2):

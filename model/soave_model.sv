@@ -1,0 +1,123 @@
+`timescale 1ns / 1ps
+
+module soave_model (
+    input  real         vdda,
+    input  real         vssa,
+    input  real         vin,
+    input  real         vref,
+    input  real         ibias,
+    input  logic        clk,
+    input  logic        en,
+    output logic [15:1] t
+);
+
+    // block figures of one corner, read from the file named by +model=
+    real gain;
+    real swing;
+    real scale;
+    real tap [1:15];
+    real offset [1:15];
+    real noise_rms;
+    real wake_delay;
+    real wake_tau;
+    integer seed;
+
+    // input-referred thresholds
+    real level [1:15];
+
+    real woke_at;
+    real difference;
+    real settled;
+    real sample;
+    integer noise_nv;
+
+    function automatic real preamplifier(input real input_v);
+        return swing * $tanh(gain * input_v / swing);
+    endfunction
+
+    function automatic real threshold(input integer k);
+        return scale * tap[k] + offset[k];
+    endfunction
+
+    task automatic load(input string path);
+        integer file;
+        integer k;
+        reg [8 * 32 - 1:0] name;
+        real value;
+
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "soave_model: cannot open %s", path);
+        while ($fscanf(file, "%s %f\n", name, value) == 2) begin
+            case (name)
+                "gain":       gain = value;
+                "swing":      swing = value;
+                "scale":      scale = value;
+                "noise_rms":  noise_rms = value;
+                "wake_delay": wake_delay = value;
+                "wake_tau":   wake_tau = value;
+                "seed":       seed = $rtoi(value);
+                default: begin
+                    if ($sscanf(name, "tap%d", k) == 1 && k >= 1 && k <= 15) tap[k] = value;
+                    else if ($sscanf(name, "offset%d", k) == 1 && k >= 1 && k <= 15) offset[k] = value;
+                    else $fatal(1, "soave_model: unknown parameter %s in %s", name, path);
+                end
+            endcase
+        end
+        if (!$feof(file)) $fatal(1, "soave_model: unreadable line in %s", path);
+        $fclose(file);
+    endtask
+
+    // figures left out of the file keep values that fail the check below
+    initial begin
+        string path;
+
+        gain = 0.0;
+        swing = 0.0;
+        scale = 0.0;
+        noise_rms = -1.0;
+        wake_delay = -1.0;
+        wake_tau = -1.0;
+        seed = 1;
+        for (int k = 1; k <= 15; k++) begin
+            tap[k] = 0.0;
+            offset[k] = 0.0;
+        end
+        if (!$value$plusargs("model=%s", path)) $fatal(1, "soave_model: no +model= parameter file");
+        load(path);
+        void'($value$plusargs("noise_seed=%d", seed));
+        if (gain <= 0.0 || swing <= 0.0 || scale <= 0.0 || noise_rms < 0.0 || wake_delay < 0.0 || wake_tau <= 0.0)
+            $fatal(1, "soave_model: %s lacks gain, swing, scale, noise_rms, wake_delay or wake_tau", path);
+        for (int k = 1; k <= 15; k++) begin
+            if (threshold(k) >= swing || threshold(k) <= -swing) $fatal(1, "soave_model: threshold %0d beyond the output swing", k);
+            level[k] = swing / gain * $atanh(threshold(k) / swing);
+        end
+    end
+
+    // wake-up, the preamplifier and ladder settle after EN rises
+    initial woke_at = 0.0;
+
+    always @(posedge en) woke_at = $realtime;
+
+    function automatic real settling(input real now);
+        if (now < woke_at + wake_delay) return 0.0;
+        return 1.0 - $exp(-(now - woke_at - wake_delay) / wake_tau);
+    endfunction
+
+    // decisions on the falling edge, held by the sr latches until the next one
+    initial t = '0;
+
+    always @(negedge clk) begin
+        if (vdda - vssa < 1.5 || (en && ibias < 5e-6)) begin
+            t <= #1 'x;
+        end else if (en) begin
+            noise_nv = $dist_normal(seed, 0, $rtoi(noise_rms * 1e9));
+            difference = vin - vref + noise_nv * 1e-9;
+            settled = settling($realtime);
+            sample = settled * preamplifier(difference);
+            for (int k = 1; k <= 15; k++) begin
+                t[k] <= #1 sample > threshold(k);
+            end
+        end
+    end
+
+endmodule
