@@ -13,7 +13,8 @@ module soave_model (
 
     // block figures of one corner, read from the file named by +model=
     real gain;
-    real swing;
+    real swing_positive;
+    real swing_negative;
     real scale;
     real tap [1:15];
     real offset [1:15];
@@ -31,8 +32,13 @@ module soave_model (
     real sample;
     integer noise_nv;
 
+    // compression toward the outer thresholds, one swing for each sign
+    function automatic real swing(input real input_v);
+        return input_v >= 0.0 ? swing_positive : swing_negative;
+    endfunction
+
     function automatic real preamplifier(input real input_v);
-        return swing * $tanh(gain * input_v / swing);
+        return swing(input_v) * $tanh(gain * input_v / swing(input_v));
     endfunction
 
     function automatic real threshold(input integer k);
@@ -50,7 +56,8 @@ module soave_model (
         while ($fscanf(file, "%s %f\n", name, value) == 2) begin
             case (name)
                 "gain":       gain = value;
-                "swing":      swing = value;
+                "swing_positive": swing_positive = value;
+                "swing_negative": swing_negative = value;
                 "scale":      scale = value;
                 "noise_rms":  noise_rms = value;
                 "wake_delay": wake_delay = value;
@@ -72,7 +79,8 @@ module soave_model (
         string path;
 
         gain = 0.0;
-        swing = 0.0;
+        swing_positive = 0.0;
+        swing_negative = 0.0;
         scale = 0.0;
         noise_rms = -1.0;
         wake_delay = -1.0;
@@ -85,15 +93,17 @@ module soave_model (
         if (!$value$plusargs("model=%s", path)) $fatal(1, "soave_model: no +model= parameter file");
         load(path);
         void'($value$plusargs("noise_seed=%d", seed));
-        if (gain <= 0.0 || swing <= 0.0 || scale <= 0.0 || noise_rms < 0.0 || wake_delay < 0.0 || wake_tau <= 0.0)
-            $fatal(1, "soave_model: %s lacks gain, swing, scale, noise_rms, wake_delay or wake_tau", path);
+        if (gain <= 0.0 || swing_positive <= 0.0 || swing_negative <= 0.0 || scale <= 0.0 || noise_rms < 0.0
+                || wake_delay < 0.0 || wake_tau <= 0.0)
+            $fatal(1, "soave_model: %s lacks gain, swings, scale, noise_rms, wake_delay or wake_tau", path);
         for (int k = 1; k <= 15; k++) begin
-            if (threshold(k) >= swing || threshold(k) <= -swing) $fatal(1, "soave_model: threshold %0d beyond the output swing", k);
-            level[k] = swing / gain * $atanh(threshold(k) / swing);
+            if (threshold(k) >= swing_positive || threshold(k) <= -swing_negative)
+                $fatal(1, "soave_model: threshold %0d beyond the output swing", k);
+            level[k] = swing(threshold(k)) / gain * $atanh(threshold(k) / swing(threshold(k)));
         end
     end
 
-    // wake-up, the preamplifier and ladder settle after EN rises
+    // wake-up, delay and time constant of the preamplifier output after EN
     initial woke_at = 0.0;
 
     always @(posedge en) woke_at = $realtime;
@@ -104,18 +114,22 @@ module soave_model (
     endfunction
 
     // decisions on the falling edge, held by the sr latches until the next one
-    initial t = '0;
+    // The latches' state at power-up and their decisions before the bias has settled are not defined, so both are
+    // given as x.
+    initial t = 'x;
 
     always @(negedge clk) begin
         if (vdda - vssa < 1.5 || (en && ibias < 5e-6)) begin
             t <= #1 'x;
         end else if (en) begin
+            // The noise is an estimate, because ngspice's devices are silent in transient: one Gaussian draw a
+            // decision from a seeded sequence, sized by the input-referred density of .noise over 100 kHz to 10 MHz.
             noise_nv = $dist_normal(seed, 0, $rtoi(noise_rms * 1e9));
             difference = vin - vref + noise_nv * 1e-9;
             settled = settling($realtime);
             sample = settled * preamplifier(difference);
             for (int k = 1; k <= 15; k++) begin
-                t[k] <= #1 sample > threshold(k);
+                t[k] <= #1 $realtime < woke_at + wake_delay ? 1'bx : sample > threshold(k);
             end
         end
     end

@@ -59,8 +59,9 @@ def wake(run, path):
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     axes.step([(sample[0] - rise) * 1e9 for sample in taken], [sample[1] for sample in taken], where="post",
               color="tab:blue", label="CODE, transistors, tt")
+    modelled = [row for row in modelled if row[2] is not None]
     axes.step([moment - 220.0 for moment, _, _, _ in modelled], [code + 0.1 for _, _, code, _ in modelled], where="post",
-              color="tab:orange", linewidth=0.9, label="CODE, model, tt (drawn 0.1 up)")
+              color="tab:orange", linewidth=0.9, label="CODE, model, tt (drawn 0.1 up, unknown before)")
     axes.step([(sample[0] - rise) * 1e9 for sample in taken], [-4 + 2 * sample[2] for sample in taken], where="post",
               color="0.4", linewidth=0.8, label="READY (low -4, high -2)")
     axes.set_xlabel("time after EN (ns)")

@@ -90,9 +90,10 @@ def read_pairs(path):
 # preamplifier
 
 def fit_transfer(inputs, outputs, window):
-    """(gain, swing) of output = swing * tanh(gain * input / swing), least squares within +-window.
+    """(gain, positive swing, negative swing) of output = swing * tanh(gain * input / swing), with one swing for
+    each sign of the input, each the least-squares fit of its side within +-window.
 
-    The gain is the slope through the two points nearest either side of zero, the swing the best fit of the rest."""
+    The gain is the slope through the two points nearest either side of zero."""
     pairs = sorted(zip(inputs, outputs))
     below = [pair for pair in pairs if pair[0] < 0]
     above = [pair for pair in pairs if pair[0] > 0]
@@ -102,27 +103,31 @@ def fit_transfer(inputs, outputs, window):
     gain = (y1 - y0) / (x1 - x0)
     if gain <= 0:
         raise ModelError(f"the transfer falls with the input (gain {gain:.3g})")
-    used = [pair for pair in pairs if abs(pair[0]) <= window]
-    if len(used) < 5 or max(abs(x) for x, _ in used) < 0.9 * window:
-        raise ModelError(f"the transfer does not reach +-{window * 1e3:.1f} mV")
+    swings = []
+    for side in (above, below):
+        used = [pair for pair in side if abs(pair[0]) <= window]
+        if len(used) < 5 or max(abs(x) for x, _ in used) < 0.9 * window:
+            raise ModelError(f"the transfer does not reach +-{window * 1e3:.1f} mV")
 
-    def error(swing):
-        return sum((swing * math.tanh(gain * x / swing) - y) ** 2 for x, y in used)
+        def error(swing):
+            return sum((swing * math.tanh(gain * x / swing) - y) ** 2 for x, y in used)
 
-    low, high = 0.05, 20.0
-    for _ in range(100):
-        first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
-        if error(first) < error(second):
-            high = second
-        else:
-            low = first
-    swing = (low + high) / 2
-    if swing > 19.0:
-        raise ModelError("the transfer shows no compression to fit")
-    return gain, swing
+        low, high = 0.05, 20.0
+        for _ in range(100):
+            first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
+            if error(first) < error(second):
+                high = second
+            else:
+                low = first
+        swing = (low + high) / 2
+        if swing > 19.0:
+            raise ModelError("the transfer shows no compression to fit")
+        swings.append(swing)
+    return gain, swings[0], swings[1]
 
 
-def preamplifier(difference, gain, swing):
+def preamplifier(difference, gain, positive, negative):
+    swing = positive if difference >= 0 else negative
     return swing * math.tanh(gain * difference / swing)
 
 
@@ -155,7 +160,7 @@ def parameters(folder, header, netlist, temp, vdd):
 
     simulate("transfer", folder, header, netlist)
     inputs, outputs = read_pairs(folder / "transfer.txt")
-    gain, swing = fit_transfer(inputs, outputs, 50e-3 * scale_temp)
+    gain, positive, negative = fit_transfer(inputs, outputs, 50e-3 * scale_temp)
     freq, density = noise.read_spectrum(folder / "noise.txt")
     total = noise.integrate(freq, density)
     own = total - noise.source_noise(SOURCE_OHMS, temp)
@@ -165,13 +170,13 @@ def parameters(folder, header, netlist, temp, vdd):
     found = printed(simulate("threshold", folder, header, netlist), [f"tap{k}" for k in range(1, 8)] + ["outer_mv"])
     if not 20.5 < found["outer_mv"] < 59.5:
         raise ModelError(f"comparator 15's threshold {found['outer_mv']:.2f} mV lies at an end of the search")
-    scale = preamplifier(found["outer_mv"] * 1e-3, gain, swing) / found["tap7"]
+    scale = preamplifier(found["outer_mv"] * 1e-3, gain, positive, negative) / found["tap7"]
 
     simulate("wake", folder, header, netlist)
     table = read_table(folder / "wake.txt", required=("time", "en", "output"), stop=1.5e-6)
     delay, tau = fit_wake(table["time"], table["en"], table["output"], vdd)
 
-    values = {"gain": gain, "swing": swing, "scale": scale}
+    values = {"gain": gain, "swing_positive": positive, "swing_negative": negative, "scale": scale}
     for k in range(1, 16):
         values[f"tap{k}"] = math.copysign(found[f"tap{abs(k - 8)}"], k - 8) if k != 8 else 0.0
     values.update(noise_rms=math.sqrt(own), wake_delay=delay, wake_tau=tau, seed=1)
@@ -187,9 +192,10 @@ def levels(values):
     found = []
     for k in range(1, 16):
         threshold = values["scale"] * values[f"tap{k}"] + values.get(f"offset{k}", 0.0)
-        if abs(threshold) >= values["swing"]:
+        swing = values["swing_positive"] if threshold >= 0 else values["swing_negative"]
+        if abs(threshold) >= swing:
             raise ModelError(f"threshold {k} lies beyond the output swing")
-        found.append(values["swing"] / values["gain"] * math.atanh(threshold / values["swing"]))
+        found.append(swing / values["gain"] * math.atanh(threshold / swing))
     return found
 
 
@@ -229,9 +235,12 @@ def read_model_rows(path, clocks):
         if len(words) != 4:
             raise ModelError(f"{path}:{number}: {len(words)} fields, expected 4")
         try:
-            found.append((float(words[0]), float(words[1]), int(words[2]), int(words[3])))
+            moment, level, ready = float(words[0]), float(words[1]), int(words[3])
+            # codes before READY may be unknown, since the model's decisions are undefined until it has woken
+            code = None if words[2] == "x" and not ready else int(words[2])
         except ValueError:
             raise ModelError(f"{path}:{number}: not a row of numbers") from None
+        found.append((moment, level, code, ready))
     if len(found) < clocks - 1:
         raise ModelError(f"{path}: {len(found)} codes, expected {clocks - 1} (truncated run)")
     return found
@@ -301,7 +310,8 @@ def main(argv=None):
         print(f"model_transition_mv = {model[code] * 1e3:.4f}")
         print(f"transistor_transition_mv = {transistor[code] * 1e3:.4f}")
     print(f"gain = {values['gain']:.4f}")
-    print(f"swing_v = {values['swing']:.4f}")
+    print(f"swing_positive_v = {values['swing_positive']:.4f}")
+    print(f"swing_negative_v = {values['swing_negative']:.4f}")
     print(f"scale = {values['scale']:.4f}")
     print(f"noise_uv = {values['noise_rms'] * 1e6:.2f}")
     print(f"wake_delay_ns = {values['wake_delay']:.1f}")

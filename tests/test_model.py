@@ -12,15 +12,24 @@ VDD = 1.8
 
 # preamplifier transfer
 
-def tanh_transfer(gain, swing, span=0.08, step=0.5e-3):
+def tanh_transfer(gain, swing, span=0.08, step=0.5e-3, negative=None):
     inputs = [k * step for k in range(-int(span / step), int(span / step) + 1)]
-    return inputs, [swing * math.tanh(gain * x / swing) for x in inputs]
+    return inputs, [model.preamplifier(x, gain, swing, negative or swing) for x in inputs]
 
 
 def test_transfer_fit_known_answer():
-    gain, swing = model.fit_transfer(*tanh_transfer(8.0, 0.9), window=0.05)
+    gain, positive, negative = model.fit_transfer(*tanh_transfer(8.0, 0.9), window=0.05)
     assert gain == pytest.approx(8.0, rel=2e-3)
-    assert swing == pytest.approx(0.9, rel=1e-2)
+    assert positive == pytest.approx(0.9, rel=1e-2)
+    assert negative == pytest.approx(0.9, rel=1e-2)
+
+
+def test_transfer_fit_each_side():
+    gain, positive, negative = model.fit_transfer(*tanh_transfer(8.3, 0.75, negative=0.6), window=0.05)
+    assert gain == pytest.approx(8.3, rel=2e-3)
+    assert (positive, negative) == (pytest.approx(0.75, rel=1e-2), pytest.approx(0.6, rel=1e-2))
+    gain, positive, negative = model.fit_transfer(*tanh_transfer(8.3, 0.6, negative=0.75), window=0.05)
+    assert (positive, negative) == (pytest.approx(0.6, rel=1e-2), pytest.approx(0.75, rel=1e-2))
 
 
 def test_transfer_fit_reversed_rows():
@@ -147,12 +156,12 @@ def test_transition_error_needs_all_codes():
 
 
 def test_levels_follow_the_equations():
-    values = {"gain": 8.0, "swing": 0.9, "scale": 1.1}
+    values = {"gain": 8.0, "swing_positive": 0.9, "swing_negative": 0.8, "scale": 1.1}
     values.update({f"tap{k}": 0.037 * (k - 8) for k in range(1, 16)})
     found = model.levels(values)
     assert found[7] == 0.0
     assert found[8] == pytest.approx(0.9 / 8.0 * math.atanh(1.1 * 0.037 / 0.9))
-    assert found[0] == pytest.approx(-found[14])
+    assert found[0] == pytest.approx(-0.8 / 8.0 * math.atanh(1.1 * 0.259 / 0.8))
     values["scale"] = 4.0
     with pytest.raises(model.ModelError, match="beyond the output swing"):
         model.levels(values)
