@@ -207,3 +207,48 @@ The first runs at the crossings of the specification's ranges (doc/crossings.rst
        read every code in an earlier run. A code bit that differs between identical runs points at the encoder's
        co-simulation path. The cause was not found, and the case stands in signoff/pending.
      - convert and ramp at every crossing
+
+The real-number model, its block runs and the mismatch draws on it added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Thresholds taken as the clocked taps through the .dc transfer put the outer transitions at ±33.8 mV against
+       ±37.1 mV in the transistor ramp at tt (0.63 LSB), because the tap pair's common mode sits 24 mV below the
+       outputs' in the clocked steady state and weighs more in the latch.
+     - serious
+     - One threshold scale for each corner from a clocked bisection of comparator 15 in the whole analog part
+       (doc/notes/model-threshold-scale.rst).
+     - model bench at every corner (row model_agreement)
+   * - M2
+     - With one compression swing the model put transition -7 at ff_hot_rhigh 1.49 mV inside the transistors'
+       (0.24 LSB), because the .dc transfer compresses 4% more for negative inputs there.
+     - minor
+     - One swing for each sign of the input, both from the .dc transfer. It overstates the asymmetry in the
+       clocked steady state, where the output common mode is lower, and moves the error to the other side
+       (1.0 mV, 0.16 LSB).
+     - model bench at ff_hot_rhigh
+   * - M3
+     - With each latch's offset drawn from its 30-sample sigma (11.4 mV at tt, 14.8 mV at ff_hot at the latch's
+       input), only 7.1% of the converters at tt and 0.5% at ff_hot keep every DNL within ±0.5 LSB with no
+       missing code. Each threshold carries the latch offset over the gain of 8 (1.4 mV, 0.27 LSB), so a step
+       carries 0.38 LSB.
+     - serious
+     - Not mended. The specification judges DNL on nominal devices, and that row is met. A latch with smaller
+       offset, or more gain ahead of it, is needed before the converter meets its DNL in production. The case
+       stands in signoff/pending.
+     - make model-yield (doc/model_yield.rst)
+   * - M4
+     - The model's first defined code after EN comes one to two clocks before the transistors' first correct code
+       at tt, because its wake-up follows the preamplifier with the latches in reset and leaves out the ladder's
+       settling to its clocked steady state.
+     - minor
+     - Not mended. The wake-up row is judged on the transistors. The datasheet's wake-up curve shows both.
+     - wake bench; datasheet wake-up curve
