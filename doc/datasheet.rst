@@ -3,11 +3,17 @@ SOAVE datasheet
 
 SOAVE is a 4-bit windowed flash ADC for the digital voltage loop of a buck controller. It codes VIN - VREF at
 10 MS/s as a signed code from -8 to +7 with a 5 mV LSB, centred on the 0.6 V reference. The macro is built in
-SKY130 on 1.8 V devices. Every figure on this page comes from the signoff run of commit 3e3729d made by
-``bash .ci/run`` in a fresh clone on 2026-12-25, unless a line names another run. In that run the preamplifier
-was simulated from its extracted layout and the ladder, latches and bias block from their schematics with
-estimated wire loads. The powered-down current comes from ``signoff sim signoff/soave.toml sleep`` of commit
-e0ff577, because the sleep bench's integration changed after that run (see the README).
+SKY130 on 1.8 V devices, with a synthesised encoder on the chip's digital supply.
+
+Unless a line names another run, every figure on this page comes from the CI run of commit a10e9d7, made by
+``bash .ci/run`` in a fresh clone on 2026-12-26 on 8 cores (25 min 22 s, SIGNOFF PASS for both configurations).
+Each figure says where it comes from:
+
+- transistors, extracted: the preamplifier core simulated from its extracted layout, with the ladder, latches and
+  bias block from their schematics with estimated wire loads (every transistor row of the macro);
+- extracted core alone: the preamplifier's own configuration, signoff/soave_preamp.toml;
+- model: the real-number SystemVerilog model in Icarus, with the parameters of the same corner's block runs;
+- flow: the encoder after the kit's stock OpenROAD flow on sky130hd.
 
 Operating conditions
 --------------------
@@ -30,141 +36,381 @@ Operating conditions
    * - CLK
      - 10 MHz, 50% duty cycle, rail to rail
 
+Ports and timing
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDDA, VSSA
+     - supply
+     - analog supply, every transistor block
+   * - VDDD, VSSD
+     - supply
+     - encoder
+   * - VIN
+     - in
+     - sensed output, 0.6 V through 600 ohm
+   * - VREF
+     - in
+     - 0.6 V reference
+   * - IBIAS
+     - in
+     - 10 uA bias current
+   * - CLK
+     - in
+     - conversion clock, the latches sample on its falling edge
+   * - EN
+     - in
+     - power-up, synchronous to CLK, must change while CLK is high
+   * - RST_N
+     - in
+     - encoder reset, active low, asserted asynchronously; its release must be synchronous to CLK, since the
+       flow times recovery and removal against it
+   * - CODE[3:0]
+     - out
+     - two's complement code, positive for VIN above VREF, registered on the rising edge of CLK
+   * - READY
+     - out
+     - code valid
+
+The latches decide on the falling edge of CLK and the encoder registers the code on the next rising edge, so a
+code appears half a clock after its sample and holds for one period. READY rises on the tenth rising edge at
+which EN is registered high, counting that edge, so its delay after EN is 950 ns when EN rises just before the
+falling edge of CLK and 1000 ns when it rises just after the rising edge (9.5 to 10 periods at 10 MHz). It falls
+on the first rising edge at which EN is registered low. In the wake bench EN rises 80 ns before a rising edge,
+and READY followed 982.5 ns after it at every corner (transistors, extracted, with the encoder co-simulated).
+RST_N clears the code and READY at once, without a clock edge. The encoder's bench checks these behaviours,
+READY at both ends of CLK's high phase among them (see Encoder).
+
 Electrical characteristics
 --------------------------
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff,
-1.98 V, 125 C, low) and ff_hot_rhigh (ff, 1.98 V, 125 C, high), where the input pair has least room.
+1.98 V, 125 C, low) and ff_hot_rhigh (ff, 1.98 V, 125 C, high), where the input pair has least room. Every row
+below is met at each corner it names.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
+     - Source
      - tt
      - ss_cold
      - ff_hot
      - ff_hot_rhigh
      - Limit
+   * - Code faults over a 128-clock ramp (missing codes, reversals, wrong end codes)
+     - transistors, extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - Noise figure from 600 ohm, 100 kHz to 10 MHz, middle comparator
+     - transistors, extracted
      - 4.08 dB
      - 3.42 dB
      - 4.81 dB
      - 4.51 dB
+     - 6 dB (4.5 dB stretch at tt)
+   * - Noise figure of the extracted core alone
+     - extracted core alone
+     - 4.08 dB
+     - 3.43 dB
+     - 4.82 dB
+     - -
      - 6 dB
    * - Noise figure at the outer comparators (not judged)
+     - transistors, extracted
      - 9.69 dB
      - 9.63 dB
      - 9.76 dB
      - 9.73 dB
      - -
-   * - Window-centre offset sigma, 30 samples
+   * - Window-centre offset sigma, 30 mismatch samples
+     - transistors, extracted
      - 1.01 mV
      - -
      - 1.36 mV
      - -
      - 2 mV
-   * - DNL, largest step error
-     - 0.13 LSB
-     - 0.05 LSB
-     - 0.19 LSB
-     - 0.27 LSB
-     - 0.5 LSB
+   * - DNL on a 256-clock ramp, nominal devices
+     - transistors, extracted
+     - -0.08 to 0.13 LSB
+     - -0.02 to 0.05 LSB
+     - -0.07 to 0.19 LSB
+     - -0.13 to 0.27 LSB
+     - ±0.5 LSB
    * - Mean LSB
+     - transistors, extracted
      - 5.30 mV
      - 4.45 mV
      - 5.86 mV
      - 6.29 mV
      - 3.5 to 6.5 mV (stretch)
-   * - Wake-up to the first correct code, from power-down
+   * - Model transition levels against a transistor ramp, largest difference
+     - model and transistors, extracted
+     - 0.14 LSB
+     - 0.07 LSB
+     - 0.17 LSB
+     - 0.16 LSB
+     - 0.3 LSB
+   * - Wake-up from power-down to the first correct code at -2.5 mV
+     - transistors, extracted
      - 480 ns
      - 580 ns
      - 480 ns
      - 480 ns
      - 1 us
-   * - READY after EN, EN 80 ns before a rising edge
-     - 982.5 ns
-     - 982.5 ns
-     - 982.5 ns
-     - 982.5 ns
-     - -
-   * - VDDA current, converting
+   * - VDDA current, converting at -2.5 mV
+     - transistors, extracted
      - 0.451 mA
      - -
      - -
      - -
      - 0.6 mA at tt
-   * - VDDA current, powered down
+   * - VDDA current, powered down, CLK running
+     - transistors, extracted
      - 0.0009 uA
      - 0.0005 uA
      - 0.014 uA
      - 0.014 uA
      - 2 uA
    * - Tail source-drain voltage across the window
+     - transistors, extracted
      - 0.728 V
      - 0.337 V
      - 1.167 V
      - 1.164 V
      - 0.3 V
+   * - Input pair saturation margin at the outer thresholds
+     - transistors, extracted
+     - 0.448 V
+     - 0.684 V
+     - 0.159 V
+     - 0.023 V
+     - 0 V
    * - Ladder midpoint less the preamplifier's output common mode (not judged)
+     - transistors, extracted
      - 1 mV
      - 7 mV
      - -4 mV
      - -5 mV
      - -
+   * - Low-side sink margin over its saturation voltage at the outer thresholds (not judged)
+     - transistors, extracted
+     - 8 mV
+     - 53 mV
+     - -48 mV
+     - -8 mV
+     - -
 
 The noise figure is estimated from .noise with the latches held in reset, because ngspice has no periodic noise
-analysis. The offset sigma is taken over 30 fixed-seed mismatch samples with the preamplifier extracted, each
-searched to 0.375 mV in the clocked steady state. The LSB follows 1/(gm/ID) of the input pair and so grows with absolute temperature under the constant
-bias current.
+analysis. The offset sigma is taken over 30 fixed-seed mismatch samples, each searched to 0.375 mV in the
+clocked steady state and checked one bracket width either side at once and five clocks later. The LSB follows
+1/(gm/ID) of the input pair and so grows with absolute temperature under the constant bias current. Every
+simulation of the macro runs with the gear method at reltol 1e-4, and the sleep bench with the trapezoidal rule at
+reltol 1e-6 (doc/notes/decision-convergence.rst).
 
-Transfer and noise at tt
-------------------------
+Real-number model
+-----------------
+
+The model (model/soave_model.sv) has the analog part's ports, with real-valued supplies and inputs. Its
+preamplifier output is swing x tanh(gain x (VIN - VREF) / swing), with one swing for each sign of the input.
+Comparator k decides on the falling edge of CLK whether that output exceeds scale x tap(k) + offset(k), where
+tap(k) is its tap difference in the clocked steady state, and holds the decision while EN is low. The input-
+referred noise is an estimate from .noise, because ngspice's devices are silent in transient: one draw a decision
+from a seeded Gaussian sequence whose sigma is the macro's own input-referred noise integrated over 100 kHz to
+10 MHz. After EN rises its decisions are unknown for the wake delay, and the preamplifier output then settles with
+the wake time constant.
+
+The model bench takes every parameter from block runs of the same corner through signoff's models and netlists:
+the .dc transfer and .noise of the analog part with the latches in reset, a clocked transient that reads the taps
+after 8 clocks and bisects comparator 15 to 0.08 mV for the scale, and a transient from power-down for wake-up.
+The model then runs on the ramp of the ramp bench, and a transistor ramp of the analog part of its own is read
+from the thermometer. The offsets are zero in these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (model bench)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_rhigh
+   * - Gain
+     - 7.909
+     - 9.373
+     - 6.517
+     - 8.375
+   * - Swing, positive and negative inputs (V)
+     - 0.906, 0.915
+     - 1.039, 1.085
+     - 0.723, 0.695
+     - 0.843, 0.625
+   * - Threshold scale
+     - 1.089
+     - 1.008
+     - 1.102
+     - 1.066
+   * - Input-referred noise, 100 kHz to 10 MHz (uV rms)
+     - 12.4
+     - 9.6
+     - 16.3
+     - 15.4
+   * - Wake delay and time constant (ns)
+     - 326, 13
+     - 367, 89
+     - 274, 7
+     - 245, 102
+   * - Largest transition difference against transistors (LSB)
+     - 0.14
+     - 0.07
+     - 0.17
+     - 0.16
+
+Linearity by code density
+-------------------------
+
+The model and the encoder ran on a rising ramp of 32768 clocks over ±48 mV x T / 300.15 K, with the parameters of
+each corner's model bench in the CI run above and its noise from seed 1 (``make model-linearity``,
+doc/model_linearity.rst). Every inner code had at least 1430 hits. DNL is each inner code's count over the mean of
+the 14 inner codes less one, and INL its running sum at the code's upper transition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DNL (LSB)
+     - INL (LSB)
+   * - tt
+     - -0.036 to +0.061
+     - -0.098 to +0.093
+   * - ss_cold
+     - -0.023 to +0.044
+     - -0.074 to +0.061
+   * - ff_hot
+     - -0.049 to +0.088
+     - -0.124 to +0.145
+   * - ff_hot_rhigh
+     - -0.085 to +0.238
+     - -0.091 to +0.408
+
+.. image:: model_dnl_inl.png
+
+The bow of the INL is the preamplifier's compression, which widens the outer codes, and at ff_hot_rhigh the
+stronger compression of negative inputs tilts it.
+
+Mismatch yield
+--------------
+
+With each comparator's offset drawn from the sigma of 30-sample transistor mismatch runs of the latch and the
+preamplifier, 1000 seeded draws of the model at each corner gave these shares of converters with every DNL within
+±0.5 LSB and no missing code (``make model-yield``, doc/model_yield.rst, parameters from the CI run above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Latch offset sigma, at its input
+     - Same, referred to VIN
+     - Good converters
+     - Median worst abs(DNL)
+   * - tt
+     - 11.4 mV
+     - 1.45 mV
+     - 7.1%
+     - 0.75 LSB
+   * - ff_hot
+     - 14.8 mV
+     - 2.26 mV
+     - 0.5%
+     - 0.96 LSB
+
+These shares miss what a product needs. The specification judges DNL on nominal devices only, and that row is
+met, but the latch's offset over the preamplifier's gain of 8 leaves each threshold with a sigma of 0.27 LSB at
+tt. The case stands open in signoff/pending (design review M3). The ladder's resistor mismatch is not drawn.
+
+Encoder
+-------
+
+The encoder applies three-input majority bubble correction to the thermometer, counts the ones, subtracts 8 and
+registers the two's complement code. Its self-checking bench (model/soave_encoder_bench.sv) runs it with the model
+in Icarus and checks every code against the one that the model's thresholds predict over -80 to +80 mV, every
+correctable single bubble, saturated codes beyond the window, READY with EN rising at both ends of CLK's high
+phase and falling with EN, and asynchronous reset at seven phases of the clock: 0 failures in 1672 checks. The
+reset test holds RST_N low with unknown, floating and random inputs: 0 unknown output bits in 916 samples.
+
+After the stock OpenROAD flow on sky130hd (``make flow``, scripts/flow.py, flow), the encoder has 102 cells and
+800 um2 of cell area after synthesis, 9 of them registers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Setup slack, worst of the two corners, 5% derate
+     - 29.89 ns
+     - 0 ns
+   * - Hold slack, worst of the two corners, 5% derate
+     - 0.159 ns
+     - 0 ns
+   * - Routing and antenna violations
+     - 0
+     - 0
+   * - Power at 10 MHz, the flow's default activity, larger corner
+     - 22.5 uW
+     - -
+
+The flow times two Liberty corners of the kit, ss_n40C_1v60 for setup and ff_n40C_1v95 for hold. At 1.60 V the
+kit has slow views only at -40 C and 100 C, and the cold one is the slower on most arcs, so it bounds the slow end
+of VDDD's 1.62 V. No view exists at 125 C, so the hot end is covered only if 125 C stays faster than -40 C at that
+supply, as 100 C does. The fast view is 30 mV short of 1.98 V, worth about 2.5% of cell delay, and no view of
+the kit covers that gap. The 5% derate stands for on-chip variation and is not counted against it.
+
+Curves
+------
 
 .. image:: transfer_tt.png
 
-The transfer is read from the tt ramp of 256 clocks. The -1 to 0 transition lies within one ramp step (0.07 LSB)
-of 0 mV at tt.
+The transfer at tt from the ramp bench (transistors, extracted, with the encoder co-simulated) and from the model
+bench's model run on the same ramp. The -1 to 0 transition lies within one ramp step (0.07 LSB) of 0 mV.
 
 .. image:: noise_tt.png
 
-The input-referred density lies about 1.5 times above that of the 600 ohm source across the band. Above 1 MHz
-it rises slightly, where noise of the tail current couples into VIN through the pair's gate capacitance.
+The input-referred noise density at tt. It lies about 1.5 times above that of the 600 ohm source across the band
+and rises slightly above 1 MHz, where noise of the tail current couples into VIN through the pair's gate
+capacitance.
 
-Preamplifier layout
--------------------
+.. image:: wake_tt.png
+
+Wake-up at tt from an operating point in power-down, input at -2.5 mV. The transistors read two wrong codes
+before 520 ns, and READY rises 982.5 ns after EN. The model's first defined code comes one to two clocks earlier,
+because its wake-up follows the preamplifier with the latches in reset and leaves out what settles once they clock,
+such as the ladder's move to its clocked steady state (design review M4).
 
 .. image:: preamp_layout.png
 
-The core measures 234 by 233 um (54 587 um2). The input pair is drawn as two rows of 10-finger segments,
-AABBBBAA over BBAAAABB, 160 fingers of 40 um by 1.5 um with a shorted dummy at each row end, in an n-well tied
-to TAIL. Eight tail units lie above the pair and eight below it. The sinks are a 2 x 2 array with end dummies,
-and the loads and degeneration resistors are dummy-N-P-dummy arrays at the kit's 2.85 um width. Each output has
-four 1 pF MIM units. The picture is drawn by ``scripts/plot_layout.py``. In the CI run above, its configuration
-(signoff/soave_preamp.toml) passed DRC in Magic and the kit's KLayout deck with zero errors, matched LVS, and gave
-a noise figure of 4.08 dB at tt, 3.43 dB at ss_cold and 4.82 dB at ff_hot for the extracted core alone, loaded by
-the latch row in reset.
-
-Timing
-------
-
-The latches sample on the falling edge of CLK and the encoder registers the code on the next rising edge, so a
-code appears half a clock after its sample and stays for one period. READY rises on the tenth rising edge at
-which EN is registered high, counting that edge, and falls on the first edge at which EN is registered low. EN
-must change while CLK is high. RST_N clears the code and READY asynchronously.
+The preamplifier core measures 234 by 233 um (54 587 um2). The input pair is drawn as two rows of 10-finger
+segments, AABBBBAA over BBAAAABB, 160 fingers of 40 um by 1.5 um with a shorted dummy at each row end, in an
+n-well tied to TAIL. Eight tail units lie above the pair and eight below it. The sinks are a 2 x 2 array with end
+dummies, and the loads and degeneration resistors are dummy-N-P-dummy arrays at the kit's 2.85 um width. Each
+output has four 1 pF MIM units. In the CI run above its configuration passed DRC in Magic and the kit's KLayout
+deck with zero errors and matched LVS. The curves were drawn by ``python3 scripts/plot_datasheet.py`` from the
+CI run's spec folder, the layout by ``scripts/plot_layout.py``.
 
 Corner crossings
 ----------------
 
 The block benches, the convert, headroom and ramp benches and the 30-sample offset run have run at the eleven
-crossings of the specification's ranges (doc/crossings.rst gives each figure and its run). The convert bench met
-at every one and the offset sigma lay between 0.63 and 1.38 mV. The tail's least source-drain voltage there is
-0.337 V (ss_cold), the pair's least saturation margin 0.023 V (ff_hot_rhigh) and the largest mean LSB 6.33 mV
-(ff, 1.62 V, 125 C, high resistors). The ramp at fs_hot read bit 2 of the code low over four codes in one run
-and not in an earlier run of the same deck; the cause is not found.
-
-Not yet characterised
----------------------
-
-The real-number model and its INL by code density, the encoder's timing after place and route and its power are
-not available yet. The curves above were drawn by ``python3 scripts/plot_datasheet.py build/signoff/soave/spec``
-from the CI run of commit 3e3729d.
+crossings of the specification's ranges (doc/crossings.rst, ``make crossings-full`` on commit e0ff577). The
+convert bench met at every one and the offset sigma lay between 0.63 and 1.38 mV. The tail's least source-drain
+voltage there is 0.337 V (ss_cold), the pair's least saturation margin 0.023 V (ff_hot_rhigh) and the largest
+mean LSB 6.33 mV (ff, 1.62 V, 125 C, high resistors). The ramp at fs_hot read bit 2 of the code low over four
+codes in one run and not in an earlier run of the same deck, and the cause is not found. The model bench has not
+run at the crossings.

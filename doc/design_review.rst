@@ -247,8 +247,8 @@ The real-number model, its block runs and the mismatch draws on it added these c
      - make model-yield (doc/model_yield.rst)
    * - M4
      - The model's first defined code after EN comes one to two clocks before the transistors' first correct code
-       at tt, because its wake-up follows the preamplifier with the latches in reset and leaves out the ladder's
-       settling to its clocked steady state.
+       at tt, because its wake-up follows the preamplifier with the latches in reset and leaves out what settles
+       once they clock, such as the ladder's move to its clocked steady state.
      - minor
      - Not mended. The wake-up row is judged on the transistors. The datasheet's wake-up curve shows both.
      - wake bench; datasheet wake-up curve

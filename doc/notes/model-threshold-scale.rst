@@ -17,5 +17,6 @@ A single latch searched on ideal sources at the two common modes did not give th
 inputs lacked the macro's loads. The model now takes one scale for each corner from a clocked run of the whole
 analog part: comparator 15 is bisected to 0.08 mV after 8 settling clocks, and the scale is the preamplifier's
 modelled output at that input over the outer tap difference. The other 14 thresholds follow from their taps and
-that scale. At tt the scale came out at 1.089 and the largest difference of the 15 transitions from the
-transistor ramp at 0.07 LSB (model bench, ``signoff sim``, before the final CI run).
+that scale. In the CI run of commit a10e9d7 the scale came out at 1.089 at tt (1.008 to 1.102 over the four
+corners), and the largest difference of the 15 transitions from the transistor ramp was 0.14 LSB at tt and
+0.17 LSB at worst (ff_hot), two steps of the ramp.

@@ -43,51 +43,72 @@ a loop added later needs its own row.
 
 ## Results
 
-The figures below come from the signoff run that `bash .ci/run` made in a fresh clone of commit 3e3729d on
-2026-12-25 on 8 cores (21 min 45 s for the whole CI job), with the preamplifier simulated from its extracted
-layout and the ladder, latches and bias block from their schematics. That run missed one row, sleep_current,
-whose mean current at tt and ss_cold came out a few nanoamperes below zero under gear's integration of the clock
-edges. The sleep bench now runs the trapezoidal rule at reltol 1e-6, and its row is quoted from
-`signoff sim signoff/soave.toml sleep` of commit e0ff577. A row is met where every corner it names meets its
-limit. The corner ff_hot_rhigh (ff, 1.98 V, 125 C, resistors and capacitors high) is the project's own: it is the
-crossing of the specification's ranges where the input pair has least room.
+The figures below come from the CI run that `bash .ci/run` made in a fresh clone of commit a10e9d7 on 2026-12-26
+on 8 cores (25 min 22 s for the whole job), in which both configurations ended in SIGNOFF PASS. The macro's rows
+were simulated with the preamplifier from its extracted layout and the ladder, latches and bias block from their
+schematics with estimated wire loads. A row is met where every corner it names meets its limit. The corner
+ff_hot_rhigh (ff, 1.98 V, 125 C, resistors and capacitors high) is the project's own: it is the crossing of the
+specification's ranges where the input pair has least room. doc/datasheet.rst gives each figure with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_rhigh | Status |
 |---|---|---|---|---|---|---|
 | Converter function (code faults, 128-clock ramp) | 0 | 0 | 0 | 0 | 0 | met |
 | Noise figure from 600 ohm, 100 kHz to 10 MHz | at most 6 dB | 4.08 dB | 3.42 dB | 4.81 dB | 4.51 dB | met |
 | Window-centre offset sigma, 30 mismatch samples | at most 2 mV | 1.01 mV | | | | met |
-| DNL, 256-clock ramp | within ±0.5 LSB | -0.08 to 0.13 | -0.02 to 0.05 | -0.07 to 0.19 | -0.13 to 0.27 | met |
+| DNL, 256-clock ramp, nominal devices | within ±0.5 LSB | -0.08 to 0.13 | -0.02 to 0.05 | -0.07 to 0.19 | -0.13 to 0.27 | met |
 | Wake-up to the first correct code, from power-down | at most 1000 ns | 480 ns | 580 ns | 480 ns | 480 ns | met |
 | Analog current powered down | at most 2 uA | 0.0009 uA | 0.0005 uA | 0.014 uA | 0.014 uA | met |
 | Active supply current at 10 MS/s | at most 0.6 mA | 0.451 mA | | | | met |
+| Model transition levels against transistors | at most 0.3 LSB | 0.14 LSB | 0.07 LSB | 0.17 LSB | 0.16 LSB | met |
 | Tail source-drain voltage across the window | at least 0.3 V | 0.728 V | 0.337 V | 1.167 V | 1.164 V | met |
-| Model transition levels against transistors | at most 0.3 LSB | | | | | pending, no model yet |
-| Encoder bench, reset test, flow slack and routing | | | | | | pending, not built yet |
+| Encoder bench, failed checks (model and encoder in Icarus) | 0 | 0 of 1672 | | | | met |
+| Encoder reset test, unknown output bits | 0 | 0 of 916 samples | | | | met |
+| Encoder setup slack, slow and fast corners, 5% derate | at least 0 ns | 29.89 ns | | | | met |
+| Encoder hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.159 ns | | | | met |
+| Encoder routing and antenna violations | 0 | 0 | | | | met |
 | Noise figure at tt (stretch) | at most 4.5 dB | 4.08 dB | | | | met |
 | Mean LSB (stretch) | 3.5 to 6.5 mV | 5.30 mV | 4.45 mV | 5.86 mV | 6.29 mV | met |
 | Window-centre offset sigma at ff_hot, 30 samples (project row) | at most 2 mV | | | 1.36 mV | | met |
 | Input pair saturation margin at the outer thresholds (project row) | at least 0 V | 0.448 V | 0.684 V | 0.159 V | 0.023 V | met |
 | Offset search repeats outside its bracket (project row) | 1 in every sample | 1 | | 1 | | met |
 
-The drawn preamplifier has a configuration of its own, signoff/soave_preamp.toml, which passed in the same CI job
-(SIGNOFF PASS): zero DRC errors in Magic and in the kit's KLayout deck, LVS matched, capacitance extracted
-(54 587 um2), and a noise figure of 4.08 dB at tt, 3.43 dB at ss_cold and 4.82 dB at ff_hot for the extracted
-core alone, loaded by the latch row in reset. Its planted fault, the pair's well tie left out, fails LVS as it
-should. The macro's planted fault, the IBIAS series switch with its gate on VDDA, fails sleep_current.
+The encoder's rows take no analog corner: its bench and reset test run once in Icarus, and its flow times its own
+Liberty corners (ss_n40C_1v60 and ff_n40C_1v95, see the datasheet for why). The drawn preamplifier has a
+configuration of its own, signoff/soave_preamp.toml, which passed in the same CI job: zero DRC errors in Magic and
+in the kit's KLayout deck, LVS matched, capacitance extracted (54 587 um2), and a noise figure of 4.08 dB at tt,
+3.43 dB at ss_cold and 4.82 dB at ff_hot for the extracted core alone, loaded by the latch row in reset.
+
+Four planted faults were caught in that run. The pair's well tie left out fails LVS of the drawn core. The IBIAS
+series switch with its gate on VDDA fails sleep_current (10.1 uA at ff_hot). Both bias mirror halves at W 1 um
+instead of 10 um fail noise_figure at every corner (13.0 to 15.5 dB); on a patched copy the model bench's block
+runs at tt gave the model a gain of 0.79 instead of 7.91 and an input noise of 48.7 uV instead of 12.4 uV, and the
+bench then stopped with its bisection at an end. The thermometer padded with the wrong end bits fails the encoder
+bench (136 failures).
+
+The real-number model (model/soave_model.sv) takes its gain, compression, tap differences, threshold scale,
+noise and wake-up from block runs of the same corner in the model bench, which then compares it with a transistor
+ramp of its own. Its noise is an estimate from .noise, a seeded Gaussian sequence sized from the integrated
+density, because ngspice's devices are silent in transient. On the model, outside CI, the INL by code density
+over 32768 clocks lies within -0.12 and +0.15 LSB at tt, ss_cold and ff_hot and reaches +0.41 LSB at
+ff_hot_rhigh (make model-linearity, doc/model_linearity.rst). With each latch's offset drawn from its 30-sample
+transistor sigma, only 7.1% of 1000 draws at tt and 0.5% at ff_hot keep every DNL within ±0.5 LSB with no missing
+code (make model-yield, doc/model_yield.rst). The specification judges DNL on nominal devices, and that row is
+met, but the yield is far from what a product needs: it stands open in signoff/pending.
 
 Figures printed beside the rows and not judged: nf_outer_db 9.69 dB at tt (9.63, 9.76 and 9.73 dB at ss_cold,
-ff_hot and ff_hot_rhigh), ready_ns 982.5 ns at every corner, the ladder midpoint less the output common mode,
-1 mV at tt (7, -4 and -5 mV), and the sinks' margin over their saturation voltage at the outer thresholds, 8 mV
-at tt (53, -48 and -8 mV).
+ff_hot and ff_hot_rhigh), ready_ns 982.5 ns at every corner with EN 80 ns before a rising edge (READY follows EN by
+950 to 1000 ns over EN's phase), the ladder midpoint less the output common mode, 1 mV at tt (7, -4 and -5 mV),
+the sinks' margin over their saturation voltage at the outer thresholds, 8 mV at tt (53, -48 and -8 mV), and the
+encoder's power after the flow, 22.5 uW at the larger of its two corners.
 
 Every simulation of the macro runs with the gear method at reltol 1e-4, because at the default trapezoidal rule
 and reltol of 1e-3 the middle latch changed its decision from clock to clock at a fixed input. Convergence runs
 against reltol 1e-5 moved no offset sample and one ramp transition by one ramp step
-(doc/notes/decision-convergence.rst). The offset search runs in one clocked transient after 8 clocks of settling,
-so it reads decisions with the ladder in its clocked steady state, and it checks the levels one bracket width
-either side of its result at once and five clocks later. The crosswise middle latch brought the offset sigma at
-ff_hot from 2.08 to 1.36 mV (doc/notes/centre-offset-hot.rst).
+(doc/notes/decision-convergence.rst). The sleep bench runs the trapezoidal rule at reltol 1e-6, because gear's
+capacitor currents left a sub-nA mean current negative. The offset search runs in one clocked transient after 8
+clocks of settling, so it reads decisions with the ladder in its clocked steady state, and it checks the levels one
+bracket width either side of its result at once and five clocks later. The crosswise middle latch brought the
+offset sigma at ff_hot from 2.08 to 1.36 mV (doc/notes/centre-offset-hot.rst).
 
 Every block's shortest bench, the convert, headroom and ramp benches and the 30-sample offset run have run at the
 eleven crossings of the supply, temperature, process and resistor ranges (doc/crossings.rst, make crossings-full,
@@ -96,9 +117,8 @@ The thinnest margins there are the tail's 0.337 V at ss_cold against 0.3 V, the 
 against 0 V, and a mean LSB of 6.33 mV at ff, 1.62 V, 125 C with high resistors against the stretch limit of
 6.5 mV. The ramp at fs_hot read the code's bit 2 low over four codes (DNL 1.39 LSB) although the same deck had
 read every code in an earlier run, and the block bench's own margin for the preamplifier's output common mode is
-missed at five crossings. Both stand in signoff/pending. Every part of the specification that is not built yet
-stands there too: the real-number model, the encoder's own bench and flow, and two of the four planted faults. The datasheet is
-doc/datasheet.rst.
+missed at five crossings. Both stand in signoff/pending with the mismatch yield. The model bench has not run at the
+crossings.
 
 ## Ports
 
@@ -111,7 +131,7 @@ doc/datasheet.rst.
 | IBIAS | in | 10 uA into the macro, open while EN is low |
 | CLK | in | 10 MHz, 50% duty cycle, rail to rail |
 | EN | in | power-up, synchronous to CLK, changes while CLK is high |
-| RST_N | in | encoder reset, active low, asynchronous |
+| RST_N | in | encoder reset, active low, asserted asynchronously, released synchronously to CLK |
 | CODE[3:0] | out | signed code, -8 to +7 |
 | READY | out | code valid |
 
@@ -122,11 +142,13 @@ doc/datasheet.rst.
 | cells/ | one SPICE subcircuit for each block, with the reason for each size beside its devices (soave_preamp, soave_ladder, soave_latch, soave_bias), and cells/soave.spice, the top netlist typed out by scripts/make_top.py |
 | layout/ | the Magic script that draws the preamplifier core from the kit's device generators |
 | rtl/ | the encoder in SystemVerilog; sim/ packs its ports into the two vectors that d_cosim takes |
-| benches/ | ngspice testbenches for signoff, one for each figure; benches/blocks/ holds the blocks' own short benches |
-| soave/ | measurement code: the noise integrator, the code reader and the DNL extractor, and the kit runner for block benches |
+| model/ | the real-number model of the analog part, its ramp testbench, and the encoder's self-checking bench and reset test |
+| flow/ | the encoder's configuration, constraints and hooks for the kit's stock OpenROAD flow |
+| benches/ | ngspice testbenches for signoff, one for each figure; benches/blocks/ holds the blocks' own short benches, benches/model/ the model bench's block runs |
+| soave/ | measurement code: the noise integrator, the code reader, the DNL extractor, the model bench and code density, and the kit runner for block benches |
 | signoff/ | the two signoff configurations (soave, the macro, and soave_preamp, the drawn core), the locked limits and the pending list |
-| scripts/ | the top netlist's generator, the noise sweep, the corner crossings, and the datasheet and layout plots |
-| doc/ | the datasheet, the design review, the corner crossings, the noise sweep of the input pair and the notes on design failures |
+| scripts/ | the top netlist's generator, the noise sweep, the corner crossings, the encoder's bench and flow runners, the model's linearity and yield runs, and the datasheet and layout plots |
+| doc/ | the datasheet, the design review, the corner crossings, the noise sweep of the input pair, the model's linearity and yield, and the notes on design failures |
 | tests/ | unit tests of the measurement code, their inputs (tests/cases) and the planted faults (tests/faults) |
 
 ## Use
@@ -135,7 +157,8 @@ The project needs `signoff`, the sign-off command of this machine, which runs ev
 typical, slow and fast corners and at ff_hot_rhigh, checks DRC, LVS and extraction of the drawn core, and judges
 each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list in signoff/pending, which CI prints. It also needs
-ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and the SKY130 kit under PDK_ROOT.
+ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under FLOW_HOME
+(/opt/orfs/flow by default) with OpenROAD and Yosys, Python 3 and the SKY130 kit under PDK_ROOT.
 
 | Command | What it does |
 |---|---|
@@ -145,7 +168,12 @@ ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and th
 | `make noise-sweep` | the width sweep of the input pair (doc/noise_sweep.rst) |
 | `make crossings` | block benches, convert and headroom at every crossing of the specification's ranges (doc/crossings.rst) |
 | `make crossings-full` | the same with the ramp and the 30-sample offset mismatch run at every crossing |
+| `make flow` | the encoder through the stock OpenROAD flow, into build/flow/ |
+| `make model-linearity` | INL and DNL of the model by code density at the four corners (doc/model_linearity.rst) |
+| `make model-yield` | the model's DNL yield over 1000 draws of comparator offsets at tt and ff_hot (doc/model_yield.rst) |
+| `make datasheet-plots` | the datasheet's curves from the last signoff run in build/ |
 | `python3 -m soave.kit benches/blocks/NAME.cir [CORNER]` | one block bench at one corner |
 
 On a fresh machine, `bash .ci/run` installs what the project uses (make and a Python virtual environment under
-build/ with pytest, and matplotlib for the noise sweep and the plots) and runs `make test`.
+build/ with pytest, and matplotlib for the noise sweep and the plots) and runs `make test`, the build with every
+test. After it, `PATH=$PWD/build/venv/bin:$PATH make` runs the main job, the build and both signoff runs.
