@@ -49,6 +49,7 @@ were simulated with the preamplifier from its extracted layout and the ladder, l
 schematics with estimated wire loads. A row is met where every corner it names meets its limit. The corner
 ff_hot_rhigh (ff, 1.98 V, 125 C, resistors and capacitors high) is the project's own: it is the crossing of the
 specification's ranges where the input pair has least room. doc/datasheet.rst gives each figure with its source.
+A second CI run, of commit f1dcd34, which completed the datasheet, gave the same value in every row in 24 min 29 s.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_rhigh | Status |
 |---|---|---|---|---|---|---|
