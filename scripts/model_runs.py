@@ -54,14 +54,6 @@ def corner_run(corner):
     return folder
 
 
-def read_parameters(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        name, value = line.split()
-        values[name] = float(value)
-    return values
-
-
 def span(corner):
     return 48e-3 * (kit.CORNERS[corner]["temp"] + model.KELVIN) / 300.15
 
@@ -157,7 +149,7 @@ def mismatch_yield(jobs):
     results = {}
     for corner in YIELD_CORNERS:
         folder = corner_run(corner)
-        values = read_parameters(folder / "model.txt")
+        values = model.read_parameters(folder / "model.txt")
         modes = model.printed((folder / "threshold.log").read_text(), ["output_cm", "tap_cm"])
         latch = (ROOT / "benches" / "model" / "latch_offset.cir").read_text().replace("$ROOT", str(ROOT))
         latch = re.sub(r"^\.param output_cm=\S+ tap_cm=\S+$",

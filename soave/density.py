@@ -4,7 +4,7 @@ import random
 from pathlib import Path
 
 from .dnl import dnl, transitions
-from .model import ModelError, run_model
+from .model import ModelError, run_model, write_parameters
 
 INNER = range(-7, 7)
 LEAST_HITS = 1000
@@ -67,7 +67,7 @@ def draw_figures(values, folder, span, clocks=2048):
     ramp over +-span."""
     Path(folder).mkdir(parents=True, exist_ok=True)
     parameter_file = Path(folder) / "draw.txt"
-    parameter_file.write_text("".join(f"{name} {value:.9g}\n" for name, value in dict(values, noise_rms=0.0).items()))
+    write_parameters(dict(values, noise_rms=0.0), parameter_file)
     taken = run_model(Path(folder), parameter_file, span, clocks=clocks + 20, start=1000.0, duration=100.0 * clocks)
     missing = len(set(range(-8, 8)) - {code for _, code in taken})
     steps, _ = dnl(transitions(*zip(*taken)))

@@ -86,14 +86,20 @@ def run(body, folder, name="run", process="tt", vdd=1.8, temp=27, res="typical",
               f".temp {temp}", f".param vdd={vdd}"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(header) + "\n" + body + "\n.end\n")
-    log = folder / f"{name}.log"
+    return run_deck(deck, timeout)
+
+
+def run_deck(deck, timeout=1800):
+    """ngspice in batch on a whole deck, in its folder made by spiceinit; the log lands beside it as NAME.log."""
+    deck = Path(deck)
+    folder = deck.parent
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"ngspice ran past {timeout} s on {deck}") from error
     text = done.stdout + done.stderr
-    log.write_text(text)
+    deck.with_suffix(".log").write_text(text)
     if done.returncode != 0 or ERROR.search(text):
         bad = [line for line in text.split("\n") if ERROR.search(line)][:3]
         raise SimulationError(f"ngspice failed on {deck}: {bad or 'exit ' + str(done.returncode)}")

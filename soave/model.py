@@ -37,18 +37,10 @@ def simulate(name, folder, header, netlist, timeout=2400):
     folder = kit.spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(compose(DECKS / f"{name}.sp", header, netlist))
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise ModelError(f"ngspice ran past {timeout} s on {deck}") from error
-    text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
-    if done.returncode != 0 or kit.ERROR.search(text):
-        bad = [line for line in text.splitlines() if kit.ERROR.search(line)][:3]
-        raise ModelError(f"ngspice failed on {deck}: {bad or 'exit ' + str(done.returncode)}")
-    return text
+        return kit.run_deck(deck, timeout)
+    except kit.SimulationError as error:
+        raise ModelError(str(error)) from None
 
 
 def printed(text, names):
@@ -187,6 +179,14 @@ def write_parameters(values, path):
     Path(path).write_text("".join(f"{name} {value:.9g}\n" for name, value in values.items()))
 
 
+def read_parameters(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, value = line.split()
+        values[name] = float(value)
+    return values
+
+
 def levels(values):
     """Input-referred thresholds of the 15 comparators, as the model computes them."""
     found = []
@@ -206,8 +206,9 @@ def run_model(folder, parameter_file, span, clocks=271, start=1200.0, duration=2
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / "model.vvp"
-    if not program.exists():
-        bench = ROOT / "model" / "soave_model_ramp.sv"
+    bench = ROOT / "model" / "soave_model_ramp.sv"
+    # a folder can outlive an edit of the sources, so an older program is compiled again
+    if not program.exists() or program.stat().st_mtime < max(source.stat().st_mtime for source in [*SOURCES, bench]):
         done = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "soave_model_ramp", "-o", str(program),
                                *map(str, SOURCES), str(bench)], capture_output=True, text=True)
         if done.returncode != 0:
