@@ -38,7 +38,7 @@ XMTAIL16 tail vbp vdda_preamp vdda_preamp sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 
 RTAIL tail 0 3.75k
 
 * blocks under test
-XBIAS vdda_bias 0 ibias en enb vbp soave_bias
+XBIAS vdda_bias 0 ibias en enb vbp vtrim soave_bias
 XLADDER vdda_ladder 0 vbp tm7 tm6 tm5 tm4 tm3 tm2 tm1 t0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 soave_ladder
 
 * latch row stand-in: 15 clock gates, and two input gates with 10 fF of wiring per tap

@@ -18,7 +18,9 @@ cinn inn 0 1p
 crefp refp 0 55f
 crefn refn 0 55f
 
-xlatch vdda vssa inp inn refp refn clk en enb out soave_latch
+* the bias block holds VTRIM at VDDA in power-down
+vtrim vtrim 0 {vdd}
+xlatch vdda vssa inp inn refp refn clk en enb vssa vdda vtrim vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda out soave_latch
 cout out 0 5f
 
 .control

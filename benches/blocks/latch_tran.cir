@@ -34,7 +34,10 @@ rrefn refnsrc refn {rtap}
 crefp refp 0 {ctap}
 crefn refn 0 {ctap}
 
-xlatch vdda vssa inp inn refp refn clk en enb out soave_latch
+* trim reference as the bias block sets it, one unit at 0.175 uA; every trim line is high, so no source is on
+itrim vtrim 0 0.175u
+xtrimdiode vtrim vtrim vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch vdda vssa inp inn refp refn clk en enb vssa vdda vtrim vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda out soave_latch
 cout out 0 5f
 
 .control
