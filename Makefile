@@ -3,20 +3,23 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 SIGNOFF ?= signoff
-ENCODER = build/encoder/soave_encoder.vvp
+LOGIC = build/logic/soave_logic.vvp
+LOGIC_SOURCES = rtl/soave_encoder.sv rtl/soave_calibration.sv rtl/soave_logic.sv sim/soave_logic_cosim.sv
 JOBS ?= 8
 
-.PHONY: all build encoder top unit test signoff noise-sweep layout crossings crossings-full flow model-linearity model-yield datasheet-plots clean
+.PHONY: all build logic encoder top unit test signoff noise-sweep layout crossings crossings-full flow model-linearity model-yield datasheet-plots clean
 
 all: build signoff
 
-build: encoder top layout
+build: logic top layout
 
-encoder: $(ENCODER)
+logic: $(LOGIC)
 
-$(ENCODER): rtl/soave_encoder.sv sim/soave_encoder_cosim.sv
+encoder: logic
+
+$(LOGIC): $(LOGIC_SOURCES)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -s soave_encoder_cosim -o $@ $^
+	iverilog -g2012 -Wall -s soave_logic_cosim -o $@ $^
 
 top: cells/soave.spice
 

@@ -1,13 +1,14 @@
-export DESIGN_NAME = soave_encoder
-export DESIGN_NICKNAME = soave_encoder
+export DESIGN_NAME = soave_logic
+export DESIGN_NICKNAME = soave_logic
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/soave_encoder.sv
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/soave_encoder.sv $(DESIGN_DIR)/../rtl/soave_calibration.sv \
+	$(DESIGN_DIR)/../rtl/soave_logic.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 
 # SDC_FILE is unset in the post-cts step, so the constraints are passed again under a name of their own
-export ENCODER_SDC = $(DESIGN_DIR)/constraint.sdc
+export LOGIC_SDC = $(DESIGN_DIR)/constraint.sdc
 
 # abc maps for area and gets the period in ps, since the flow would read the SDC's 100 ns as 100 ps
 export ABC_AREA = 1

@@ -20,9 +20,9 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 60 [get_ports {t[*]}]
 set_input_delay {*}$outside -min 55 [get_ports {t[*]}]
 
-# en changes while clk is high
-set_input_delay {*}$outside -max 50 [get_ports en]
-set_input_delay {*}$outside -min 0 [get_ports en]
+# en and cal change while clk is high
+set_input_delay {*}$outside -max 50 [get_ports {en cal}]
+set_input_delay {*}$outside -min 0 [get_ports {en cal}]
 
 # rst_n is asserted asynchronously but released by a synchroniser on clk, so its budget serves recovery
 # and removal
@@ -32,3 +32,8 @@ set_input_delay {*}$outside -min 0 [get_ports rst_n]
 # the digital loop captures on the next rising edge and is left half the period
 set_output_delay {*}$outside -max 50 [get_ports {code[*] ready}]
 set_output_delay {*}$outside -min 0 [get_ports {code[*] ready}]
+
+# a trim set on a rising edge must have moved the latch's threshold by the falling edge, so the trims and the
+# input switches are left the first 10 ns of the period
+set_output_delay {*}$outside -max 90 [get_ports {trim[*] cal_on cal_on_n}]
+set_output_delay {*}$outside -min 0 [get_ports {trim[*] cal_on cal_on_n}]

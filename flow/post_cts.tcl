@@ -1,5 +1,5 @@
 set ::clock_tree_built 1
-source $::env(ENCODER_SDC)
+source $::env(LOGIC_SDC)
 
 repair_timing_helper
 detailed_placement

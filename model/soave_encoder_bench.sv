@@ -8,21 +8,41 @@ module soave_encoder_bench;
     localparam int MAIN = 0;
     localparam int PROBE = 1;
 
+    // calibration draws and timing
+    localparam int DRAWS = 4;
+    localparam real OFFSET_SIGMA = 15e-3;
+    localparam real TRIM_STEP = 2.5e-3;
+    localparam real LATCH_NOISE = 0.3 * TRIM_STEP;
+    localparam int TRIM_END = 31;
+    localparam int CAL_EDGES = 53;
+    localparam int CAL_EDGES_WAKING = 62;
+    localparam int CAL_ON_EDGES = 50;
+    localparam int RETURN_EDGES = 2;
+    localparam int CAL_LIMIT = 200;
+    localparam real RAMP_SPAN = 45e-3;
+
     real vin = VREF;
     real vref = VREF;
     logic clk = 1'b0;
 
     logic en = 1'b0;
-    logic rst_n = 1'b0;
+    logic rst_n;
     logic [15:1] t;
     logic [3:0] code;
     logic ready;
+    logic cal = 1'b0;
+    logic cal_on;
+    logic cal_on_n;
+    logic [89:0] trim;
 
     logic probe_en = 1'b0;
-    logic probe_rst_n = 1'b0;
+    logic probe_rst_n;
     logic [15:1] probe_t = '0;
     logic [3:0] probe_code;
     logic probe_ready;
+    logic probe_cal_on;
+    logic probe_cal_on_n;
+    logic [89:0] probe_trim;
 
     // reset phases after a rising edge, and input steps around each threshold
     real reset_delays [7] = '{1.0, 25.0, 49.5, 50.0, 50.5, 75.0, 99.5};
@@ -30,6 +50,7 @@ module soave_encoder_bench;
 
     int checks = 0;
     int failures = 0;
+    int draw_seed = 11;
 
     soave_model analog (
         .vdda(1.8),
@@ -39,26 +60,36 @@ module soave_encoder_bench;
         .ibias(10e-6),
         .clk(clk),
         .en(en),
+        .cal(cal_on),
+        .trim(trim),
         .t(t)
     );
 
-    soave_encoder encoder (
+    soave_logic converter (
         .clk(clk),
         .rst_n(rst_n),
         .en(en),
+        .cal(cal),
         .t(t),
         .code(code),
-        .ready(ready)
+        .ready(ready),
+        .cal_on(cal_on),
+        .cal_on_n(cal_on_n),
+        .trim(trim)
     );
 
-    // second encoder, thermometer driven by the bench
-    soave_encoder probe (
+    // second copy, thermometer driven by the bench
+    soave_logic probe (
         .clk(clk),
         .rst_n(probe_rst_n),
         .en(probe_en),
+        .cal(1'b0),
         .t(probe_t),
         .code(probe_code),
-        .ready(probe_ready)
+        .ready(probe_ready),
+        .cal_on(probe_cal_on),
+        .cal_on_n(probe_cal_on_n),
+        .trim(probe_trim)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -112,9 +143,15 @@ module soave_encoder_bench;
         return count - 8;
     endfunction
 
+    // Latch noise moves decisions within about six sigma of a threshold, referred to the input through the least
+    // slope that the window's thresholds see (80% of the gain).
+    function automatic real guard();
+        return GUARD + 6.0 * analog.latch_noise / (0.8 * analog.gain);
+    endfunction
+
     function automatic bit near_threshold(input real difference);
         for (int k = 1; k <= 15; k++) begin
-            if (difference > analog.level[k] - GUARD && difference < analog.level[k] + GUARD) return 1'b1;
+            if (difference > analog.level[k] - guard() && difference < analog.level[k] + guard()) return 1'b1;
         end
         return 1'b0;
     endfunction
@@ -126,6 +163,14 @@ module soave_encoder_bench;
     // code monitor on the model chain
     real decided;
     bit decision_checked = 1'b0;
+    bit codes_checked = 1'b1;
+
+    // codes seen on a ramp
+    bit tracking = 1'b0;
+    bit seen [16];
+    int reversals;
+    int last_checked;
+    int unready;
 
     always @(negedge clk) begin
         decided = vin - vref;
@@ -135,8 +180,14 @@ module soave_encoder_bench;
     // a code is due whenever READY is high after the edge, including the first one after wake-up
     always @(posedge clk) begin
         #1;
-        if (rst_n && ready && decision_checked)
+        if (rst_n && ready && decision_checked && codes_checked)
             check_code($sformatf("code at %.4f mV (t %b)", decided * 1e3, t), predicted(decided), code);
+        if (tracking && !ready) unready++;
+        if (tracking && ready) begin
+            seen[$signed(code) + 8] = 1'b1;
+            if (decision_checked && $signed(code) < last_checked) reversals++;
+            if (decision_checked) last_checked = $signed(code);
+        end
     end
 
     task automatic convert(input real difference);
@@ -215,10 +266,282 @@ module soave_encoder_bench;
         end
     endtask
 
+    // trims
+    function automatic int trim_of(input logic [89:0] bus, input int k);
+        int magnitude = bus[6 * (k - 1) +: 5];
+        return bus[6 * (k - 1) + 5] ? magnitude : -magnitude;
+    endfunction
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    function automatic int best_trim(input int k);
+        int best = 0;
+        for (int v = -TRIM_END; v <= TRIM_END; v++) begin
+            if (magnitude(analog.offset[k] + analog.trim_step[k] * v) < magnitude(analog.offset[k] + analog.trim_step[k] * best))
+                best = v;
+        end
+        return best;
+    endfunction
+
+    task automatic check_trims_cleared(input string what);
+        checks++;
+        if (trim !== '0) begin
+            failures++;
+            $display("failed: %s, expected cleared trims, seen %h at %.3f ns", what, trim, $realtime);
+        end
+    endtask
+
+    task automatic check_trims_kept(input string what, input logic [89:0] expected);
+        checks++;
+        if (trim !== expected) begin
+            failures++;
+            $display("failed: %s, expected trims %h, seen %h at %.3f ns", what, expected, trim, $realtime);
+        end
+    endtask
+
+    task automatic check_converged(input int draw);
+        int v;
+        int best;
+
+        for (int k = 1; k <= 15; k++) begin
+            v = trim_of(trim, k);
+            best = best_trim(k);
+            checks++;
+            if ((^trim[6 * (k - 1) +: 6]) === 1'bx || v > best + 1 || v < best - 1) begin
+                failures++;
+                $display("failed: draw %0d, trim %0d is %0d, best %0d (offset %.2f mV, step %.3f mV)", draw, k, v, best,
+                         analog.offset[k] * 1e3, analog.trim_step[k] * 1e3);
+            end
+            checks++;
+            if ((v == TRIM_END || v == -TRIM_END) && v != best) begin
+                failures++;
+                $display("failed: draw %0d, trim %0d at the end of its range (%0d), best %0d", draw, k, v, best);
+            end
+        end
+    endtask
+
+    // offsets and trim steps at the latch inputs
+    task automatic draw_offsets(input int draw);
+        for (int k = 1; k <= 15; k++) begin
+            analog.offset[k] = $dist_normal(draw_seed, 0, $rtoi(OFFSET_SIGMA * 1e6)) * 1e-6;
+            analog.trim_step[k] = TRIM_STEP * (1.0 + $dist_uniform(draw_seed, -100, 100) * 1e-3);
+        end
+
+        // comparator 8 above comparators 9 and 10, which leaves code +1 missing
+        if (draw == 0) begin
+            analog.offset[8] = 50e-3;
+            analog.offset[9] = 0.0;
+            analog.offset[10] = -35e-3;
+        end
+
+        // just beyond either end of the trim range
+        if (draw == 1) begin
+            analog.offset[3] = 32.5 * analog.trim_step[3];
+            analog.offset[13] = -33.0 * analog.trim_step[13];
+        end
+
+        analog.latch_noise = LATCH_NOISE;
+        analog.place_levels();
+    endtask
+
+    // codes on a slow ramp across the window
+    task automatic ramp_codes();
+        foreach (seen[c]) seen[c] = 1'b0;
+        reversals = 0;
+        unready = 0;
+        last_checked = -8;
+        vin = vref - RAMP_SPAN;
+        repeat (3) @(posedge clk);
+        tracking = 1'b1;
+        for (real sweep = -RAMP_SPAN; sweep <= RAMP_SPAN + 1e-6; sweep += 0.25e-3) convert(sweep);
+        repeat (2) @(posedge clk);
+        #2 tracking = 1'b0;
+    endtask
+
+    function automatic int missing_codes();
+        int count = 0;
+        foreach (seen[c]) count += !seen[c];
+        return count;
+    endfunction
+
+    // thresholds after calibration, each code within half an lsb of the mean width
+    task automatic check_widths(input int draw);
+        real mean = (analog.level[15] - analog.level[1]) / 14.0;
+        real width;
+
+        for (int k = 1; k <= 14; k++) begin
+            width = analog.level[k + 1] - analog.level[k];
+            checks++;
+            if (width < 0.5 * mean || width > 1.5 * mean) begin
+                failures++;
+                $display("failed: draw %0d, code %0d is %.3f lsb wide after calibration", draw, k - 7, width / mean);
+            end
+        end
+    endtask
+
+    // a rising CAL set while CLK is high, registered by edge 0
+    task automatic calibrate(input int draw, input bit with_en, input bit hold_cal, input int expected);
+        string what;
+        int first = -1;
+        bit switched;
+
+        @(posedge clk);
+        #(draw % 2 ? 49.5 : 0.5);
+        checks++;
+        if (with_en ? en !== 1'b0 : ready !== 1'b1) begin
+            failures++;
+            $display("failed: draw %0d, converter not in its starting state before CAL", draw);
+        end
+        cal = 1'b1;
+        if (with_en) en = 1'b1;
+
+        for (int edge_index = 0; edge_index <= CAL_LIMIT && (first < 0 || edge_index <= expected + 2); edge_index++) begin
+            @(posedge clk);
+            #1;
+            if (first < 0 && ready === 1'b1) first = edge_index;
+            if (edge_index <= expected + 2) begin
+                what = $sformatf("draw %0d, edge %0d after CAL", draw, edge_index);
+                switched = edge_index >= expected - RETURN_EDGES - CAL_ON_EDGES && edge_index < expected - RETURN_EDGES;
+                check_bit({"ready, ", what}, edge_index >= expected, ready);
+                check_bit({"cal_on, ", what}, switched, cal_on);
+                check_bit({"cal_on_n, ", what}, !switched, cal_on_n);
+            end
+            if (edge_index == 4 && !hold_cal) cal = 1'b0;
+        end
+
+        checks++;
+        if (first < 0 || first > CAL_LIMIT) begin
+            failures++;
+            $display("failed: draw %0d, READY %0d clocks after CAL, limit %0d", draw, first, CAL_LIMIT);
+        end
+        $display("draw %0d: calibration took %0d clocks from CAL to READY", draw, first);
+    endtask
+
+    // trims held while EN is low, and a CAL while asleep starts nothing
+    task automatic sleep_with_trims(input int draw);
+        logic [89:0] kept = trim;
+
+        @(posedge clk);
+        #1 en = 1'b0;
+        repeat (3) @(posedge clk);
+        #1 cal = 1'b1;
+        repeat (3) @(posedge clk);
+        #1 check_trims_kept($sformatf("draw %0d, trims asleep", draw), kept);
+        check_bit($sformatf("draw %0d, cal_on asleep", draw), 1'b0, cal_on);
+        en = 1'b1;
+
+        for (int edge_count = 1; edge_count <= 12; edge_count++) begin
+            @(posedge clk);
+            #1 check_bit($sformatf("draw %0d, ready after edge %0d of a calibrated wake-up", draw, edge_count), edge_count >= 10, ready);
+            check_bit($sformatf("draw %0d, cal_on after edge %0d of a calibrated wake-up", draw, edge_count), 1'b0, cal_on);
+        end
+        check_trims_kept($sformatf("draw %0d, trims after wake-up", draw), kept);
+        cal = 1'b0;
+    endtask
+
+    // EN low in the search drops the partial trims
+    task automatic abort_calibration(input int draw);
+        @(posedge clk);
+        #0.5 cal = 1'b1;
+        repeat (30) @(posedge clk);
+        #1 checks++;
+        if (trim === '0) begin
+            failures++;
+            $display("failed: draw %0d, no trim set 29 edges into a calibration", draw);
+        end
+        check_bit($sformatf("draw %0d, cal_on in the search", draw), 1'b1, cal_on);
+        #48.5 en = 1'b0;
+        @(posedge clk);
+        #1 check_trims_cleared($sformatf("draw %0d, trims after EN low in the search", draw));
+        check_bit($sformatf("draw %0d, cal_on after EN low in the search", draw), 1'b0, cal_on);
+        check_bit($sformatf("draw %0d, cal_on_n after EN low in the search", draw), 1'b1, cal_on_n);
+        check_bit($sformatf("draw %0d, ready after EN low in the search", draw), 1'b0, ready);
+        cal = 1'b0;
+        @(posedge clk);
+        #1 en = 1'b1;
+
+        for (int edge_count = 1; edge_count <= 12; edge_count++) begin
+            @(posedge clk);
+            #1 check_bit($sformatf("draw %0d, ready after edge %0d past an aborted calibration", draw, edge_count), edge_count >= 10, ready);
+        end
+        check_trims_cleared($sformatf("draw %0d, trims past an aborted calibration", draw));
+    endtask
+
+    // RST_N clears the trims at once
+    task automatic reset_trims(input int draw);
+        checks++;
+        if (trim === '0) begin
+            failures++;
+            $display("failed: draw %0d, no trim set before reset", draw);
+        end
+
+        @(posedge clk);
+        #30 rst_n = 1'b0;
+        #0.001 check_trims_cleared($sformatf("draw %0d, trims at reset", draw));
+        check_bit($sformatf("draw %0d, cal_on at reset", draw), 1'b0, cal_on);
+        check_bit($sformatf("draw %0d, cal_on_n at reset", draw), 1'b1, cal_on_n);
+        repeat (2) @(posedge clk);
+        #1 check_trims_cleared($sformatf("draw %0d, trims held in reset", draw));
+        #24 rst_n = 1'b1;
+
+        for (int edge_count = 1; edge_count <= 10; edge_count++) begin
+            @(posedge clk);
+            #1 check_bit($sformatf("draw %0d, ready after edge %0d past reset", draw, edge_count), edge_count >= 10, ready);
+        end
+        check_trims_cleared($sformatf("draw %0d, trims past reset", draw));
+    endtask
+
+    task automatic calibration_draw(input int draw);
+        draw_offsets(draw);
+
+        // the first draw wakes together with CAL, from cleared trims and with a code missing
+        if (draw == 0) begin
+            check_trims_cleared("trims before any calibration");
+            codes_checked = 1'b0;
+            ramp_codes();
+            codes_checked = 1'b1;
+            checks++;
+            if (missing_codes() == 0) begin
+                failures++;
+                $display("failed: draw 0 leaves no code missing before calibration");
+            end
+            $display("draw 0: %0d codes missing before calibration", missing_codes());
+            @(posedge clk);
+            #1 en = 1'b0;
+            repeat (2) @(posedge clk);
+            calibrate(draw, 1'b1, 1'b0, CAL_EDGES_WAKING);
+        end else begin
+            calibrate(draw, 1'b0, draw == 3, CAL_EDGES);
+        end
+
+        check_converged(draw);
+        check_widths(draw);
+        ramp_codes();
+        checks++;
+        if (missing_codes() != 0 || reversals != 0 || unready != 0) begin
+            failures++;
+            $display("failed: draw %0d, ramp after calibration with %0d codes missing, %0d reversals, %0d clocks not ready",
+                     draw, missing_codes(), reversals, unready);
+        end
+        cal = 1'b0;
+
+        if (draw == 1) begin
+            sleep_with_trims(draw);
+            ramp_codes();
+        end
+        if (draw == 2) abort_calibration(draw);
+        if (draw == 3) reset_trims(draw);
+    endtask
+
     initial begin
         real sweep;
         logic [15:1] pattern;
 
+        // reset asserted after a zero delay, so the registers already wait on its edge
+        #0 rst_n = 1'b0;
+        probe_rst_n = 1'b0;
         #20 rst_n = 1'b1;
         probe_rst_n = 1'b1;
 
@@ -281,6 +604,9 @@ module soave_encoder_bench;
             reset_at(PROBE, reset_delays[d]);
             reset_at(MAIN, reset_delays[d]);
         end
+
+        // calibration
+        for (int draw = 0; draw < DRAWS; draw++) calibration_draw(draw);
 
         @(posedge clk);
         #1 $display("checks = %0d", checks);

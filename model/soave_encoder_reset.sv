@@ -9,20 +9,28 @@ module soave_encoder_reset;
     logic clk = 1'b0;
     logic rst_n;
     logic en = 1'bx;
+    logic cal = 1'bx;
     logic [15:1] t = 'x;
     logic [3:0] code;
     logic ready;
+    logic cal_on;
+    logic cal_on_n;
+    logic [89:0] trim;
 
     int samples = 0;
     int unknowns = 0;
 
-    soave_encoder encoder (
+    soave_logic converter (
         .clk(clk),
         .rst_n(rst_n),
         .en(en),
+        .cal(cal),
         .t(t),
         .code(code),
-        .ready(ready)
+        .ready(ready),
+        .cal_on(cal_on),
+        .cal_on_n(cal_on_n),
+        .trim(trim)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -33,19 +41,26 @@ module soave_encoder_reset;
     // inputs under reset
     initial begin
         #(2 * PERIOD + 10) en = 1'bz;
+        cal = 1'bz;
         t = 'z;
         #(2 * PERIOD) en = 1'b1;
+        cal = 1'b0;
         t = '1;
         #(2 * PERIOD) t = '0;
+        cal = 1'b1;
         #(2 * PERIOD) en = 1'b0;
         t = 15'h5555;
         #(2 * PERIOD) en = 1'b1;
+        cal = 1'b0;
         t = 15'h00ff;
         #(2 * PERIOD) t = 15'b000_00x0_z111_1111;
+        cal = 1'b1;
         #(2 * PERIOD) en = 1'bx;
+        cal = 1'bx;
         t = 15'h007f;
         forever begin
             #(PERIOD) en = $urandom_range(1);
+            cal = $urandom_range(1);
             t = 15'($urandom);
         end
     end
@@ -53,9 +68,10 @@ module soave_encoder_reset;
     task automatic sample(input string when);
         samples++;
         // each signal on its own, since Icarus 13 finds a concatenation of known bits unknown
-        if ($isunknown(code) || $isunknown(ready)) begin
+        if ($isunknown(code) || $isunknown(ready) || $isunknown(cal_on) || $isunknown(cal_on_n) || $isunknown(trim)) begin
             unknowns++;
-            $display("unknown output %s at %.3f ns: code %b, ready %b", when, $realtime, code, ready);
+            $display("unknown output %s at %.3f ns: code %b, ready %b, cal_on %b, cal_on_n %b, trim %h", when, $realtime,
+                     code, ready, cal_on, cal_on_n, trim);
         end
     endtask
 

@@ -8,6 +8,8 @@ module soave_model (
     input  real         ibias,
     input  logic        clk,
     input  logic        en,
+    input  logic        cal,
+    input  logic [89:0] trim,
     output logic [15:1] t
 );
 
@@ -19,9 +21,12 @@ module soave_model (
     real tap [1:15];
     real offset [1:15];
     real noise_rms;
+    real trim_step [1:15];
+    real latch_noise;
     real wake_delay;
     real wake_tau;
     integer seed;
+    integer latch_seed;
 
     // input-referred thresholds
     real level [1:15];
@@ -31,6 +36,7 @@ module soave_model (
     real settled;
     real sample;
     integer noise_nv;
+    real latch_sample;
 
     // compression toward the outer thresholds, one swing for each sign
     function automatic real swing(input real input_v);
@@ -41,9 +47,29 @@ module soave_model (
         return swing(input_v) * $tanh(gain * input_v / swing(input_v));
     endfunction
 
-    function automatic real threshold(input integer k);
-        return scale * tap[k] + offset[k];
+    // trim of comparator k in steps, sign and magnitude
+    function automatic integer trim_value(input integer k);
+        integer magnitude;
+        magnitude = trim[6 * (k - 1) +: 5];
+        return trim[6 * (k - 1) + 5] ? magnitude : -magnitude;
     endfunction
+
+    function automatic real threshold(input integer k);
+        return scale * tap[k] + offset[k] + trim_step[k] * trim_value(k);
+    endfunction
+
+    // one Gaussian draw of the latch's decision noise, at its input
+    function automatic real latch_draw();
+        return $dist_normal(latch_seed, 0, $rtoi(latch_noise * 1e9)) * 1e-9;
+    endfunction
+
+    task automatic place_levels();
+        for (int k = 1; k <= 15; k++) begin
+            if (threshold(k) >= swing_positive || threshold(k) <= -swing_negative)
+                $fatal(1, "soave_model: threshold %0d beyond the output swing", k);
+            level[k] = swing(threshold(k)) / gain * $atanh(threshold(k) / swing(threshold(k)));
+        end
+    endtask
 
     task automatic load(input string path);
         integer file;
@@ -60,12 +86,14 @@ module soave_model (
                 "swing_negative": swing_negative = value;
                 "scale":      scale = value;
                 "noise_rms":  noise_rms = value;
+                "latch_noise": latch_noise = value;
                 "wake_delay": wake_delay = value;
                 "wake_tau":   wake_tau = value;
                 "seed":       seed = $rtoi(value);
                 default: begin
                     if ($sscanf(name, "tap%d", k) == 1 && k >= 1 && k <= 15) tap[k] = value;
                     else if ($sscanf(name, "offset%d", k) == 1 && k >= 1 && k <= 15) offset[k] = value;
+                    else if ($sscanf(name, "trim_step%d", k) == 1 && k >= 1 && k <= 15) trim_step[k] = value;
                     else $fatal(1, "soave_model: unknown parameter %s in %s", name, path);
                 end
             endcase
@@ -74,7 +102,7 @@ module soave_model (
         $fclose(file);
     endtask
 
-    // figures left out of the file keep values that fail the check below
+    // figures left out of the file fail the check below, while a missing trim step or latch noise is taken as zero
     initial begin
         string path;
 
@@ -83,12 +111,14 @@ module soave_model (
         swing_negative = 0.0;
         scale = 0.0;
         noise_rms = -1.0;
+        latch_noise = 0.0;
         wake_delay = -1.0;
         wake_tau = -1.0;
         seed = 1;
         for (int k = 1; k <= 15; k++) begin
             tap[k] = 0.0;
             offset[k] = 0.0;
+            trim_step[k] = 0.0;
         end
         if (!$value$plusargs("model=%s", path)) $fatal(1, "soave_model: no +model= parameter file");
         load(path);
@@ -96,11 +126,19 @@ module soave_model (
         if (gain <= 0.0 || swing_positive <= 0.0 || swing_negative <= 0.0 || scale <= 0.0 || noise_rms < 0.0
                 || wake_delay < 0.0 || wake_tau <= 0.0)
             $fatal(1, "soave_model: %s lacks gain, swings, scale, noise_rms, wake_delay or wake_tau", path);
+        if (latch_noise < 0.0) $fatal(1, "soave_model: negative latch_noise in %s", path);
         for (int k = 1; k <= 15; k++) begin
-            if (threshold(k) >= swing_positive || threshold(k) <= -swing_negative)
-                $fatal(1, "soave_model: threshold %0d beyond the output swing", k);
-            level[k] = swing(threshold(k)) / gain * $atanh(threshold(k) / swing(threshold(k)));
+            if (trim_step[k] < 0.0) $fatal(1, "soave_model: negative trim_step%0d in %s", k, path);
         end
+        // The latch draws take a sequence of their own, so the input noise keeps its sequence whether they are on
+        // or off.
+        latch_seed = seed + 7919;
+        place_levels();
+    end
+
+    // levels follow the trims, checked once the trims are known
+    always @(trim) begin
+        if (!$isunknown(trim)) place_levels();
     end
 
     // wake-up, delay and time constant of the preamplifier output after EN
@@ -119,8 +157,15 @@ module soave_model (
     initial t = 'x;
 
     always @(negedge clk) begin
-        if (vdda - vssa < 1.5 || (en && ibias < 5e-6)) begin
+        if (vdda - vssa < 1.5 || (en && ibias < 5e-6) || (en && ($isunknown(cal) || $isunknown(trim)))) begin
             t <= #1 'x;
+        end else if (en && cal) begin
+            // calibration, each latch on its own tap pair and so at zero difference
+            for (int k = 1; k <= 15; k++) begin
+                latch_sample = latch_draw();
+                t[k] <= #1 $realtime < woke_at + wake_delay ? 1'bx
+                    : 0.0 > offset[k] + trim_step[k] * trim_value(k) + latch_sample;
+            end
         end else if (en) begin
             // The noise is an estimate, because ngspice's devices are silent in transient: one Gaussian draw a
             // decision from a seeded sequence, sized by the input-referred density of .noise over 100 kHz to 10 MHz.
@@ -129,7 +174,8 @@ module soave_model (
             settled = settling($realtime);
             sample = settled * preamplifier(difference);
             for (int k = 1; k <= 15; k++) begin
-                t[k] <= #1 $realtime < woke_at + wake_delay ? 1'bx : sample > threshold(k);
+                latch_sample = latch_draw();
+                t[k] <= #1 $realtime < woke_at + wake_delay ? 1'bx : sample > threshold(k) + latch_sample;
             end
         end
     end

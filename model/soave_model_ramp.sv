@@ -21,7 +21,7 @@ module soave_model_ramp;
 
     soave_model analog (
         .vdda(1.8), .vssa(0.0), .vin(vin), .vref(0.6), .ibias(10e-6),
-        .clk(clk), .en(en), .t(t)
+        .clk(clk), .en(en), .cal(1'b0), .trim(90'b0), .t(t)
     );
 
     soave_encoder encoder (

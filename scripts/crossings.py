@@ -25,7 +25,7 @@ FOLDER = Path("build/crossings")
 # The runs read a copy of the checkout taken at the start, because a configuration, cell or layout that changes
 # in the checkout during a 30 minute run would otherwise reach only the runs that start after it.
 TREE = ROOT
-COPIED = ["signoff", "cells", "benches", "soave", "tests/faults", "rtl", "sim", "build/encoder", "build/layout"]
+COPIED = ["signoff", "cells", "benches", "soave", "tests/faults", "rtl", "sim", "build/logic", "build/layout"]
 
 CROSSINGS = ["ss_cold", "ss_cold_rlow", "ss_hot", "ff_hot_1v62", "ff_hot_1v62_rhigh", "ff_hot_rhigh", "ff_cold",
              "sf_cold", "sf_hot", "fs_cold", "fs_hot"]

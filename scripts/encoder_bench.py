@@ -14,11 +14,10 @@ PARAMETERS = ROOT / "tests" / "cases" / "model_quiet.txt"
 TIMEOUT_S = 600
 
 # bench name, sources, figure, count of what it checked
+LOGIC = ["rtl/soave_encoder.sv", "rtl/soave_calibration.sv", "rtl/soave_logic.sv"]
 BENCHES = (
-    ("soave_encoder_bench", ["model/soave_encoder_bench.sv", "model/soave_model.sv", "rtl/soave_encoder.sv"],
-     "failures", "checks"),
-    ("soave_encoder_reset", ["model/soave_encoder_reset.sv", "rtl/soave_encoder.sv"],
-     "reset_unknowns", "samples"),
+    ("soave_encoder_bench", ["model/soave_encoder_bench.sv", "model/soave_model.sv", *LOGIC], "failures", "checks"),
+    ("soave_encoder_reset", ["model/soave_encoder_reset.sv", *LOGIC], "reset_unknowns", "samples"),
 )
 
 
@@ -79,7 +78,7 @@ def run_bench(work, name, sources, figure, count_name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Runs the encoder bench and reset test in Icarus and prints their figures.")
+    parser = argparse.ArgumentParser(description="Runs the logic's bench and reset test in Icarus and prints their figures.")
     parser.add_argument("work", nargs="?", type=Path, help="work folder, by default $SIGNOFF_DIR or build/encoder_bench")
     args = parser.parse_args(argv)
 

@@ -15,7 +15,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 DEFAULT_FOLDER = Path("build/flow")
 
 PLATFORM = "sky130hd"
-DESIGN = "soave_encoder"
+DESIGN = "soave_logic"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
 STAGE_FOLDERS = ("logs", "objects", "reports", "results")
@@ -146,7 +146,7 @@ def run_flow(work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Runs the OpenROAD flow on the encoder and prints its figures.")
+    parser = argparse.ArgumentParser(description="Runs the OpenROAD flow on the logic and prints its figures.")
     parser.add_argument("work", nargs="?", type=Path, help="work folder, by default $SIGNOFF_DIR or build/flow")
     args = parser.parse_args(argv)
 

@@ -54,3 +54,20 @@ def test_repeated_or_empty_run_fails():
         encoder_bench.parse_figure("checks = 0\nfailures = 0\n", "failures", "checks")
     with pytest.raises(encoder_bench.BenchError, match="no checks line"):
         encoder_bench.parse_figure("failures = 0\n", "failures", "checks")
+
+
+# runs in icarus
+
+def test_model_refuses_negative_trim_step_or_noise(tmp_path, monkeypatch):
+    name, sources, figure, count_name = encoder_bench.BENCHES[0]
+    for parameters in ("model_negative_trim_step.txt", "model_negative_latch_noise.txt"):
+        monkeypatch.setattr(encoder_bench, "PARAMETERS", CASES / parameters)
+        with pytest.raises(encoder_bench.BenchError, match="vvp failed"):
+            encoder_bench.run_bench(tmp_path, name, sources, figure, count_name)
+        assert "negative" in (tmp_path / f"{name}.log").read_text()
+
+
+def test_missing_source_fails(tmp_path):
+    name, sources, figure, count_name = encoder_bench.BENCHES[1]
+    with pytest.raises(encoder_bench.BenchError, match="iverilog failed"):
+        encoder_bench.run_bench(tmp_path, name, [*sources, "rtl/nowhere.sv"], figure, count_name)
