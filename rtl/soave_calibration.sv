@@ -34,7 +34,8 @@ module soave_calibration (
         end
     end
 
-    // one step of the search on a trim: sign first, then the magnitude from bit 4 down
+    // A decision of 1 at zero trim puts the threshold below zero, so it sets the sign positive. Each magnitude bit
+    // from bit 4 down is then kept while the decisions keep that polarity.
     function automatic logic [5:0] next_trim(input logic [5:0] present, input logic [5:0] bit_probe, input logic decision);
         if (bit_probe[5]) return {decision, 5'b10000};
         if (decision == present[5]) return present | (bit_probe >> 1);
@@ -51,6 +52,7 @@ module soave_calibration (
             trim <= '0;
             for (int k = 1; k <= 15; k++) ones[k] <= '0;
         end else begin
+            // CAL is registered while EN is low as well, so a CAL that rises during sleep starts nothing
             cal_last <= cal;
 
             if (!en) begin
