@@ -5,11 +5,13 @@ soave power: converting at -2.5 mV, mean over 10 clocks
 .options klu
 
 * the macro with its encoder
-xdut vdda 0 vddd 0 vin vref ibias clk en rst_n code0 code1 code2 code3 ready soave
+xdut vdda 0 vddd 0 vin vref ibias clk en rst_n cal code0 code1 code2 code3 ready soave
 
 vclk_source clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 ven en 0 {vdd}
 vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
+* uncalibrated, every trim at its reset value
+vcal cal 0 0
 vin_source vin_s 0 0.5975
 
 .control

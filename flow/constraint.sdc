@@ -35,5 +35,5 @@ set_output_delay {*}$outside -min 0 [get_ports {code[*] ready}]
 
 # a trim set on a rising edge must have moved the latch's threshold by the falling edge, so the trims and the
 # input switches are left the first 10 ns of the period
-set_output_delay {*}$outside -max 90 [get_ports {trim[*] cal_on cal_on_n}]
-set_output_delay {*}$outside -min 0 [get_ports {trim[*] cal_on cal_on_n}]
+set_output_delay {*}$outside -max 90 [get_ports {trim[*] raise_n[*] lower_n[*] cal_on cal_on_n}]
+set_output_delay {*}$outside -min 0 [get_ports {trim[*] raise_n[*] lower_n[*] cal_on cal_on_n}]

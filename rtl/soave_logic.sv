@@ -10,7 +10,9 @@ module soave_logic (
     output logic        ready,
     output logic        cal_on,
     output logic        cal_on_n,
-    output logic [89:0] trim
+    output logic [89:0] trim,
+    output logic [74:0] raise_n,
+    output logic [74:0] lower_n
 );
 
     logic woken;
@@ -39,5 +41,15 @@ module soave_logic (
 
     assign ready = woken & ~busy;
     assign cal_on_n = ~cal_on;
+
+    // trim lines, active low: a positive trim turns on the sources that raise the threshold
+    always_comb begin
+        for (int k = 0; k < 15; k++) begin
+            for (int b = 0; b < 5; b++) begin
+                raise_n[5 * k + b] = ~(trim[6 * k + 5] & trim[6 * k + b]);
+                lower_n[5 * k + b] = ~(~trim[6 * k + 5] & trim[6 * k + b]);
+            end
+        end
+    end
 
 endmodule

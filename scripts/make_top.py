@@ -19,14 +19,14 @@ def tap(level):
 
 def trim_lines(k):
     """Latch k's active-low trim lines in its port order, raise bits then lower bits, msb first."""
-    return [f"RAISEB{k}_{bit}" for bit in BITS] + [f"LOWERB{k}_{bit}" for bit in BITS]
+    return [f"RAISEB{bit}_{k}" for bit in BITS] + [f"LOWERB{bit}_{k}" for bit in BITS]
 
 
 def logic_outputs():
     """The logic's output vector in bit order: code, ready, the switches, then ten trim lines a latch, lsb first."""
     names = ["CODE0", "CODE1", "CODE2", "CODE3", "READY", "CAL_ON", "CAL_ON_N"]
     for k in LATCHES:
-        names += [f"RAISEB{k}_{bit}" for bit in range(5)] + [f"LOWERB{k}_{bit}" for bit in range(5)]
+        names += [f"RAISEB{bit}_{k}" for bit in range(5)] + [f"LOWERB{bit}_{k}" for bit in range(5)]
     return names
 
 
