@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""usage: python3 scripts/model_runs.py linearity|yield [-j JOBS]"""
+"""usage: python3 scripts/model_runs.py linearity|yield [-j JOBS] [--from SPEC --label LABEL]"""
 
 import argparse
 import concurrent.futures
@@ -7,6 +7,7 @@ import re
 import statistics
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -31,26 +32,26 @@ def commit():
     return done.stdout.strip() + (" with local changes" if dirty else "")
 
 
-SOURCE = {"folder": None, "label": None}
+SOURCE = {"folder": None, "label": None, "fresh": None}
 
 
 def corner_run(corner):
-    """The model bench of one corner: from the signoff run given by --from, or through signoff sim, kept in
-    build/model/CORNER and reused when present."""
+    """The model bench of one corner: from the signoff run given by --from, or through signoff sim into this
+    invocation's own new folder."""
     if SOURCE["folder"] is not None:
         folder = SOURCE["folder"] / "model" / corner
         if not (folder / "model.txt").is_file() or not (folder / "threshold.log").is_file():
             raise model.ModelError(f"no model bench of {corner} in {SOURCE['folder']}")
         return folder
-    folder = RUNS / corner / "spec" / "model" / corner
-    if not (folder / "model.txt").is_file() or not (folder / "threshold.log").is_file():
-        log = RUNS / f"{corner}.txt"
-        log.parent.mkdir(parents=True, exist_ok=True)
-        with log.open("w") as output:
-            done = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "-j", "1", "--out",
-                                   str(RUNS / corner)], cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
-        if done.returncode != 0 or not (folder / "model.txt").is_file():
-            raise model.ModelError(f"the model bench failed at {corner}, see {log}")
+
+    out = SOURCE["fresh"] / corner
+    folder = out / "spec" / "model" / corner
+    log = SOURCE["fresh"] / f"{corner}.txt"
+    with log.open("w") as output:
+        done = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "-j", "1", "--out", str(out)],
+                              cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or not (folder / "model.txt").is_file() or not (folder / "threshold.log").is_file():
+        raise model.ModelError(f"the model bench failed at {corner}, see {log}")
     return folder
 
 
@@ -65,7 +66,7 @@ def source_words():
 def source_text():
     if SOURCE["folder"]:
         return SOURCE["label"]
-    return "``signoff sim`` of the model bench, kept in build/model"
+    return "``signoff sim`` of the model bench, run afresh for this page"
 
 
 # linearity by code density
@@ -219,8 +220,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if bool(args.source) != bool(args.label):
         parser.error("--from and --label go together")
+    if args.source and not (args.source / "model").is_dir():
+        parser.error(f"--from {args.source} holds no model benches")
     SOURCE["folder"] = args.source.resolve() if args.source else None
     SOURCE["label"] = args.label
+
+    # a new folder for every run without --from, because results left by an earlier commit would otherwise pass
+    # for the circuit as it is now
+    SOURCE["fresh"] = None
+    if not args.source:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        SOURCE["fresh"] = Path(tempfile.mkdtemp(prefix="sim-", dir=RUNS))
     try:
         if args.run == "linearity":
             linearity(args.jobs)
