@@ -127,8 +127,8 @@ crossings.
 |---|---|---|
 | VDDA, VSSA | supply | 1.62 to 1.98 V, every transistor block |
 | VDDD, VSSD | supply | encoder |
-| VIN | in | sensed output, 0.6 V through 600 ohm |
-| VREF | in | 0.6 V reference |
+| VIN | in | sensed output, 0.6 V, source impedance 600 ohm (the sense network) |
+| VREF | in | 0.6 V reference, source impedance 10 ohm as every bench drives it. The window centre depends on both source impedances, because the latch row kicks both pins. |
 | IBIAS | in | 10 uA into the macro, open while EN is low |
 | CLK | in | 10 MHz, 50% duty cycle, rail to rail |
 | EN | in | power-up, synchronous to CLK, changes while CLK is high |
