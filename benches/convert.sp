@@ -15,10 +15,11 @@ vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 vin_source vin_s 0 pwl(0 0.54 1.2u 0.54 14.0u 0.66 14.5u 0.66)
 
 .control
-save v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s)
+save v(clk) v(en) v(rst_n) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s)
+save v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
 tran 0.5n 14.3u
 let input = v(vin_s) - 0.6
 set wr_singlescale
 set wr_vecnames
-wrdata codes.txt v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) input
+wrdata codes.txt v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) input v(rst_n) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
 .endc

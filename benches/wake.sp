@@ -1,4 +1,4 @@
-soave wake: from an operating point in power-down, wake at -2.5 mV for 25 clocks
+soave wake: from an operating point in power-down, wake at -2.5 mV, then an outer code at +33.5 mV
 .include fixture.spice
 .include ../cells/soave.spice
 .options klu
@@ -11,13 +11,19 @@ xdut vdda 0 vddd 0 vin vref ibias clk en rst_n code0 code1 code2 code3 ready soa
 vclk_source clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 ven en 0 pwl(0 0 220n 0 221n {vdd})
 vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
-vin_source vin_s 0 0.5975
+
+* The input steps to +33.5 mV 25 ns after the decision at 1050 ns, so every code up to the one registered at 1100 ns
+* comes from -2.5 mV and wake-up can be read up to 880 ns after EN. The code registered with READY at 1200 ns is
+* decided at 1150 ns from the new input. At the four corners' mean LSB, 33.5 mV lies at least 0.28 LSB from the
+* nearest threshold, and its code is an outer one.
+vin_source vin_s 0 pwl(0 0.5975 1075n 0.5975 1076n 0.6335)
 
 .control
-save v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s)
+save v(clk) v(en) v(rst_n) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s)
+save v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
 tran 0.5n 2.8u
 let input = v(vin_s) - 0.6
 set wr_singlescale
 set wr_vecnames
-wrdata codes.txt v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) input
+wrdata codes.txt v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) input v(rst_n) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
 .endc

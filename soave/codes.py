@@ -1,10 +1,14 @@
 """Codes read from an ngspice wrdata table, for the convert, ramp and wake benches."""
 
+import bisect
 import math
 import sys
 from pathlib import Path
 
 COLUMNS = ("time", "clk", "en", "ready", "code0", "code1", "code2", "code3", "input")
+THERMOMETER = tuple(f"xdut.t{k}" for k in range(1, 16))
+PATH_COLUMNS = ("time", "clk", "en", "rst_n", "code0", "code1", "code2", "code3") + THERMOMETER
+STEP_V = 1e-3
 
 
 class CodeError(ValueError):
@@ -108,17 +112,64 @@ def code_faults(codes):
     return missing + reversals + ends
 
 
+def decoded(levels, vdd):
+    """The encoder's code for latch outputs T1 to T15: three-input majority over {0, T, 1}, ones less 8."""
+    padded = [True] + [level > vdd / 2 for level in levels] + [False]
+    return sum(a + b + c >= 2 for a, b, c in zip(padded, padded[1:], padded[2:])) - 8
+
+
+def code_path(table, vdd):
+    """(faults, edges): rising clock edges at which the registered code differs from the latches decoded.
+
+    T is taken from the last row before the edge and the code at the next falling edge."""
+    time = table["time"]
+    falling = crossings(time, table["clk"], vdd / 2, rising=False)
+    faults = edges = 0
+    for edge in crossings(time, table["clk"], vdd / 2, rising=True):
+        # Only edges with RST_N and EN high count. Before RST_N rises the register is held clear, and in
+        # power-down the latches make no decision, so their outputs say nothing about the code path.
+        if value_at(time, table["rst_n"], edge) <= vdd / 2 or value_at(time, table["en"], edge) <= vdd / 2:
+            continue
+        read = next((fall for fall in falling if fall > edge), None)
+        if read is None:
+            break
+        before = bisect.bisect_left(time, edge) - 1
+        expected = decoded([table[name][before] for name in THERMOMETER], vdd)
+        code = signed_code([value_at(time, table[f"code{k}"], read) for k in range(4)], vdd)
+        edges += 1
+        faults += code != expected
+    if not edges:
+        raise CodeError("no rising clock edge with RST_N and EN high and a code read after it")
+    return faults, edges
+
+
+def step_time(table, level=STEP_V):
+    """First time the input leaves its starting value by more than level, or None."""
+    start = table["input"][0]
+    return next((when for when, value in zip(table["time"], table["input"]) if abs(value - start) > level), None)
+
+
+def last_before_step(table, vdd, step):
+    """The falling edge that reads the last code decided before the step."""
+    falling = crossings(table["time"], table["clk"], vdd / 2, rising=False)
+    return next((edge for edge in falling if edge >= step), falling[-1])
+
+
 def wake(table, vdd, expected):
     """(wake_ns, ready_ns) from the last rising edge of EN.
 
     wake_ns runs to the rising clock edge that registered the first code of the unbroken run of correct codes
-    that lasts to the end; only codes after the first falling edge after EN count."""
+    that lasts to the end, or to the last code decided before the input steps; only codes after the first falling
+    edge after EN count."""
     time = table["time"]
     rises = crossings(time, table["en"], vdd / 2, rising=True)
     if not rises:
         raise CodeError("EN never rose")
     start = rises[-1]
     taken = [sample for sample in samples(table, vdd) if sample[0] > start]
+    if (step := step_time(table)) is not None:
+        cut = last_before_step(table, vdd, step)
+        taken = [sample for sample in taken if sample[0] <= cut]
     falling = crossings(time, table["clk"], vdd / 2, rising=False)
     first_fall = next((edge for edge in falling if edge > start), None)
     taken = [sample for sample in taken if first_fall is not None and sample[0] > first_fall]
@@ -136,23 +187,54 @@ def wake(table, vdd, expected):
     return (rising[-1] - start) * 1e9, (ready[0] - start) * 1e9
 
 
+def outer(table, vdd):
+    """(first, settled): the code registered where READY rose and the last code of the run, after the input steps.
+
+    The settled code must be an outer one, at least 5 from the centre, and the first must have been decided after
+    the step."""
+    time = table["time"]
+    step = step_time(table)
+    if step is None:
+        raise CodeError("the input never steps")
+    rises = crossings(time, table["en"], vdd / 2, rising=True)
+    if not rises:
+        raise CodeError("EN never rose")
+    ready = [sample for sample in samples(table, vdd) if sample[0] > rises[-1] and sample[2]]
+    if not ready:
+        raise CodeError("READY never rose after EN")
+    if ready[0][0] <= last_before_step(table, vdd, step):
+        raise CodeError(f"the first code after READY was decided before the input stepped at {step:.4g} s")
+    first, settled = ready[0][1], ready[-1][1]
+    if abs(settled) < 5:
+        raise CodeError(f"the settled code {settled} is not an outer code")
+    return first, settled
+
+
 def main(argv=None):
-    """python3 -m soave.codes convert|wake TABLE VDD STOP [EXPECTED]"""
+    """python3 -m soave.codes convert|wake|path TABLE VDD STOP [EXPECTED]"""
     args = list(sys.argv[1:] if argv is None else argv)
     try:
-        if len(args) < 4 or args[0] not in ("convert", "wake"):
-            print("usage: python3 -m soave.codes convert|wake TABLE VDD STOP [EXPECTED]", file=sys.stderr)
+        if len(args) < 4 or args[0] not in ("convert", "wake", "path"):
+            print("usage: python3 -m soave.codes convert|wake|path TABLE VDD STOP [EXPECTED]", file=sys.stderr)
             return 2
         vdd, stop = float(args[2]), float(args[3])
-        table = read_table(args[1], stop)
+        table = read_table(args[1], stop, PATH_COLUMNS if args[0] == "path" else COLUMNS)
         if args[0] == "convert":
             codes = [sample[1] for sample in ready_samples(table, vdd)]
             print(f"codes_read = {len(codes)}")
             print(f"code_faults = {code_faults(codes)}")
+        elif args[0] == "path":
+            faults, edges = code_path(table, vdd)
+            print(f"code_path_edges = {edges}")
+            print(f"code_path_faults = {faults}")
         else:
             wake_ns, ready_ns = wake(table, vdd, int(args[4]) if len(args) > 4 else -1)
+            first, settled = outer(table, vdd)
             print(f"wake_ns = {wake_ns:.2f}")
             print(f"ready_ns = {ready_ns:.2f}")
+            print(f"outer_first_code = {first}")
+            print(f"outer_code = {settled}")
+            print(f"outer_code_faults = {int(first != settled)}")
     except (CodeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
