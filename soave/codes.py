@@ -119,7 +119,7 @@ def decoded(levels, vdd):
 
 
 def code_path(table, vdd):
-    """(faults, edges): rising clock edges at which the registered code differs from the latches decoded.
+    """(faults, edges): rising clock edges at which the registered code differs from the latch outputs decoded.
 
     T is taken from the last row before the edge and the code at the next falling edge."""
     time = table["time"]
@@ -127,7 +127,7 @@ def code_path(table, vdd):
     faults = edges = 0
     for edge in crossings(time, table["clk"], vdd / 2, rising=True):
         # Only edges with RST_N and EN high count. Before RST_N rises the register is held clear, and in
-        # power-down the latches make no decision, so their outputs say nothing about the code path.
+        # power-down the latches are not clocked, so their outputs hold what the operating point left.
         if value_at(time, table["rst_n"], edge) <= vdd / 2 or value_at(time, table["en"], edge) <= vdd / 2:
             continue
         read = next((fall for fall in falling if fall > edge), None)
