@@ -19,7 +19,8 @@ vcal cal 0 pwl(0 0 120n 0 121n {vdd})
 vin_source vin_s 0 pwl(0 0.54 7.2u 0.54 20.0u 0.66 20.5u 0.66)
 
 .control
-save v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s) v(cal) v(vdda)
+save v(clk) v(en) v(rst_n) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s) v(cal) v(vdda)
+save v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
 * every trim line, read at the end
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xdut.raiseb4_$k) v(xdut.raiseb3_$k) v(xdut.raiseb2_$k) v(xdut.raiseb1_$k) v(xdut.raiseb0_$k)
@@ -29,7 +30,7 @@ tran 0.5n 20.3u
 let input = v(vin_s) - 0.6
 set wr_singlescale
 set wr_vecnames
-wrdata codes.txt v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) input v(cal)
+wrdata codes.txt v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) input v(cal) v(rst_n) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
 
 * calibration time from CAL to READY
 meas tran cal_rise when v(cal) = 0.9 rise = 1
