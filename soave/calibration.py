@@ -1,51 +1,72 @@
 """Calibrated thresholds: the latch row calibrates through the logic, then every comparator's threshold is found.
 
-The run has two decks. The first is the analog macro's .dc transfer, which refers a latch-input threshold to VIN.
-The second holds the bias block, the ladder and the 15 latches with the logic, and gives each latch's signal pair
-a source of its own at the preamplifier's output common mode, through its share of the output node, so that all
-15 thresholds are bisected at once after the calibration. The preamplifier there is its VBP diode alone."""
+The run has three decks. The first is the analog macro's .dc transfer, which refers a latch-input threshold to VIN.
+The second and third hold the bias block, the ladder and the 15 latches, each latch's signal pair driven by a
+source of its own at the preamplifier's output common mode through its share of the output node, and the
+preamplifier as its VBP diode alone. In the second the logic calibrates from power-up. The third starts again
+with the trims that the search left, as a later EN does, and bisects all 15 thresholds at once, because ngspice
+crashed on a stop in a transient that holds d_cosim."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 from . import kit
 from .model import ModelError, printed, read_pairs
-from .topology import LATCHES, logic_lines, tap, trim_lines
+from .topology import LATCHES, TAPS, logic_lines, tap, trim_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "calibration"
 
-
 # bisection of each latch's signal difference, +-50 mV about its tap difference in 9 steps of 0.1 mV at the latch
 STEPS = 9
 SPAN = 0.05
+TRIM_END = 31
 
 
 class CalibrationError(ValueError):
     pass
 
 
-def row_deck(output_cm, steps, span):
-    """The latch-row deck: calibration from power-up, then a bisection of every latch's signal difference."""
-    lines = [(DECKS / "row.sp").read_text().rstrip("\n"), "", "* logic through d_cosim, as in the top netlist", *logic_lines(), ""]
-    lines += ["* each latch's signal pair, its share of the preamplifier's output node"]
+def trim_sources(trims):
+    """Sources on every trim line that hold the trims a search left, and the input switches on the signal."""
+    lines = ["vcal_on cal_on 0 0", "vcal_on_n cal_on_n 0 {vdd}"]
+    for k in LATCHES:
+        magnitude, side = abs(trims[k]), "raise" if trims[k] > 0 else "lower"
+        for name in trim_lines(k):
+            bit = int(name[6])
+            on = name.lower().startswith(side) and magnitude >> bit & 1
+            lines.append(f"v{name.lower()} {name.lower()} 0 {'0' if on else '{vdd}'}")
+    return lines
+
+
+def row_deck(control, output_cm, trims=None, **values):
+    """The latch-row deck with the logic, or with the trims of an earlier search held by sources."""
+    lines = [(DECKS / "row.sp").read_text().rstrip("\n"), ""]
+    if trims is None:
+        lines += ["* logic through d_cosim, as in the top netlist", *logic_lines()]
+    else:
+        lines += ["* the trims that the search left", *trim_sources(trims)]
+    lines += ["", "* each latch's signal pair, its share of the preamplifier's output node"]
     for k in LATCHES:
         refs = f"inn{k} inp{k}" if k == 8 else f"{tap(k - 8)} {tap(8 - k)}".lower()
-        trims = " ".join(trim_lines(k)).lower()
         lines += [f"vsignalp{k} sourcep{k} 0 {output_cm:.6f}",
                   f"vsignaln{k} sourcen{k} 0 {output_cm:.6f}",
                   f"rsignalp{k} sourcep{k} inp{k} 50k",
                   f"rsignaln{k} sourcen{k} inn{k} 50k",
                   f"csignalp{k} inp{k} 0 340f",
                   f"csignaln{k} inn{k} 0 340f",
-                  f"xlatch{k} vdda 0 inp{k} inn{k} {refs} clk en enb cal_on cal_on_n vtrim {trims} t{k} soave_latch",
+                  f"xlatch{k} vdda 0 inp{k} inn{k} {refs} clk en enb cal_on cal_on_n vtrim "
+                  f"{' '.join(trim_lines(k)).lower()} t{k} soave_latch",
                   f"ct{k} t{k} 0 5f"]
-    lines += ["", ".control", (DECKS / "row.control").read_text().rstrip("\n")
-              .replace("$output_cm", f"{output_cm:.6f}").replace("$steps", str(steps)).replace("$span", f"{span:.6g}"),
-              ".endc"]
-    return "\n".join(lines) + "\n"
+
+    # each latch's saves on a line of their own, since save commands in a control loop crashed ngspice
+    saves = ["save v(cal) v(ready) v(vdda)", "save " + " ".join(f"v({name.lower()})" for name in TAPS if name != "T0")]
+    saves += [f"save v(t{k}) " + " ".join(f"v({line.lower()})" for line in trim_lines(k)) for k in LATCHES]
+    text = (DECKS / f"{control}.control").read_text().rstrip("\n").replace("$saves", "\n".join(saves))
+    for name, value in dict(values, output_cm=output_cm).items():
+        text = text.replace(f"${name}", f"{value:.6g}")
+    return "\n".join(lines + ["", ".control", text, ".endc"]) + "\n"
 
 
 def simulate(text, name, folder, header, netlist):
@@ -74,12 +95,6 @@ def referred(transfer, difference):
     raise CalibrationError(f"an output difference of {difference * 1e3:.2f} mV lies beyond the transfer")
 
 
-def decisions(text):
-    """Every latch's bisected threshold at its input, its trim and its bracket check, as the row deck printed them."""
-    found = printed(text, ["calibration_us"] + [f"{name}{k}" for k in LATCHES for name in ("difference", "trim", "ends")])
-    return found["calibration_us"], {k: (found[f"difference{k}"], found[f"trim{k}"], found[f"ends{k}"]) for k in LATCHES}
-
-
 def main(argv=None):
     """python3 -m soave.calibration: calibrated thresholds, run by signoff at one corner and sample."""
     try:
@@ -93,19 +108,25 @@ def main(argv=None):
         transfer = read_pairs(folder / "transfer.txt")
         output_cm = printed(text, ["output_cm"])["output_cm"]
 
-        calibration_us, found = decisions(simulate(row_deck(output_cm, STEPS, SPAN), "row", folder, header, netlist))
-        thresholds = {k: referred(transfer, found[k][0]) for k in LATCHES}
+        found = printed(simulate(row_deck("search", output_cm), "search", folder, header, netlist),
+                        ["calibration_us"] + [f"trim{k}" for k in LATCHES])
+        trims = {k: round(found[f"trim{k}"]) for k in LATCHES}
+
+        text = simulate(row_deck("thresholds", output_cm, trims, steps=STEPS, span=SPAN), "thresholds", folder, header, netlist)
+        bisected = printed(text, [f"{name}{k}" for k in LATCHES for name in ("difference", "ends")])
+        thresholds = {k: referred(transfer, bisected[f"difference{k}"]) for k in LATCHES}
     except (CalibrationError, ModelError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     print(f"output_cm_v = {output_cm:.5f}")
-    print(f"calibration_us = {calibration_us:.3f}")
+    print(f"calibration_us = {found['calibration_us']:.3f}")
     for k in LATCHES:
         print(f"threshold{k}_mv = {thresholds[k] * 1e3:.5f}")
     for k in LATCHES:
-        print(f"trim{k} = {found[k][1]:.0f}")
-    print(f"search_ends = {sum(found[k][2] for k in LATCHES):.0f}")
+        print(f"trim{k} = {trims[k]}")
+    print(f"trim_ends = {sum(abs(trims[k]) == TRIM_END for k in LATCHES)}")
+    print(f"search_ends = {sum(round(bisected[f'ends{k}']) for k in LATCHES)}")
     print(f"centre_mv = {thresholds[8] * 1e3:.5f}")
     return 0
 

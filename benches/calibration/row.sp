@@ -1,4 +1,4 @@
-soave calibration: the latch row calibrates through the logic, then every latch's threshold is bisected
+soave calibration: the latch row with the bias block and the ladder, each latch's signal pair from a source of its own
 .options klu
 
 * bias block and ladder as in the macro
@@ -23,6 +23,9 @@ cw_tp4 tp4 0 10f
 cw_tp5 tp5 0 10f
 cw_tp6 tp6 0 10f
 cw_tp7 tp7 0 10f
+
+* the fixture's input, tied so the operating point has no floating node
+vin_source vin_s 0 0.6
 
 vclk_source clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 ven en 0 {vdd}

@@ -11,7 +11,7 @@ op
 let output_cm = (v(xdut.outp) + v(xdut.outn)) / 2
 print output_cm
 * +-80 mV covers the window's ends at 125 C with a margin
-dc vin_source 0.52 0.68 0.25m
+dc vin_source 0.52 0.68 0.5m
 let input = v(vin_s) - 0.6
 let output = v(xdut.outp) - v(xdut.outn)
 set wr_singlescale

@@ -1,0 +1,30 @@
+soave ramp, calibrated: calibration from power-up, then 256 clocks over +-48 mV scaled by absolute temperature
+.include fixture.spice
+.include ../cells/soave.spice
+* KLU, which ran a 2 us slice of the ramp in 78 s against 111 s with the default solver
+.options klu
+
+* the macro with its encoder
+xdut vdda 0 vddd 0 vin vref ibias clk en rst_n cal code0 code1 code2 code3 ready soave
+
+vclk_source clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
+ven en 0 {vdd}
+vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
+* CAL registered at 200 ns, with EN, so the calibration first waits for the wake count
+vcal cal 0 pwl(0 0 120n 0 121n {vdd})
+
+* the span follows the lsb, which grows with absolute temperature
+* the ramp starts once the calibration has ended
+.param ramp_start = 7.2u
+.param ramp_time = 25.6u
+bin_source vin_s 0 v = 0.6 + 48m * (temper + 273.15) / 300.15 * (2 * min(max(time - ramp_start, 0), ramp_time) / ramp_time - 1)
+
+.control
+save v(clk) v(en) v(rst_n) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s)
+save v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
+tran 0.5n 33.1u
+let input = v(vin_s) - 0.6
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(clk) v(en) v(ready) v(code0) v(code1) v(code2) v(code3) input v(rst_n) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
+.endc
