@@ -51,10 +51,10 @@ XSWREFN GATEREFN VDDA REFN VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 
 * offset trim
 * Binary current sources into XN raise the threshold and into XP lower it. Each bit's source switch is on while
 * its active-low line is low, so the drains stay on XP and XN in every state and the nodes' capacitance, to which
-* the threshold moves about 40 mV/fF, does not change with the code. The unit is 1/20 of the trim diode's 5 uA,
-* 0.25 uA, worth 2.5 to 5.8 mV at the latch input over the corners; 31 units give about 75 mV at ff_hot, four
-* times the latch's 14.8 mV sigma there. L 2 for unit matching, since a unit current error of 7% leaves the MSB
-* within a third of a step.
+* the threshold moves about 40 mV/fF, does not change with the code. The unit is 1/64 of the trim diode's 11.2 uA,
+* 0.175 uA, worth 1.9 to 2.7 mV at the latch input at ff_hot, where the gain is least, and up to 3.8 mV at
+* ss_cold; 31 units reach 70 mV at ff_hot, 4.7 times the latch's 14.8 mV sigma there (latch_trim block bench).
+* L 2 for unit matching; each switch has its bit's width, so every switch carries the same current per width.
 * bit 4 of raise, 16 units
 XSWRAISE4 RAISE4 RAISEB4 VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=6.72 nf=16 ad=1.9488 as=1.9488 pd=22.72 ps=22.72
 XRAISE4 XN VTRIM RAISE4 VDDA sky130_fd_pr__pfet_01v8 L=2 W=6.72 nf=16 ad=1.9488 as=1.9488 pd=22.72 ps=22.72
