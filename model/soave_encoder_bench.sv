@@ -14,9 +14,9 @@ module soave_encoder_bench;
     localparam real TRIM_STEP = 2.5e-3;
     localparam real LATCH_NOISE = 0.3 * TRIM_STEP;
     localparam int TRIM_END = 31;
-    localparam int CAL_EDGES = 53;
-    localparam int CAL_EDGES_WAKING = 62;
-    localparam int CAL_ON_EDGES = 50;
+    localparam int CAL_EDGES = 31;
+    localparam int CAL_EDGES_WAKING = 40;
+    localparam int CAL_ON_EDGES = 28;
     localparam int RETURN_EDGES = 2;
     localparam int CAL_LIMIT = 200;
     localparam real RAMP_SPAN = 45e-3;
@@ -34,6 +34,8 @@ module soave_encoder_bench;
     logic cal_on;
     logic cal_on_n;
     logic [89:0] trim;
+    logic [74:0] raise_n;
+    logic [74:0] lower_n;
 
     logic probe_en = 1'b0;
     logic probe_rst_n;
@@ -75,7 +77,9 @@ module soave_encoder_bench;
         .ready(ready),
         .cal_on(cal_on),
         .cal_on_n(cal_on_n),
-        .trim(trim)
+        .trim(trim),
+        .raise_n(raise_n),
+        .lower_n(lower_n)
     );
 
     // second copy, thermometer driven by the bench
@@ -304,10 +308,14 @@ module soave_encoder_bench;
     task automatic check_converged(input int draw);
         int v;
         int best;
+        int off [3] = '{0, 0, 0};
+        logic [4:0] raised;
+        logic [4:0] lowered;
 
         for (int k = 1; k <= 15; k++) begin
             v = trim_of(trim, k);
             best = best_trim(k);
+            off[v == best ? 0 : v >= best - 1 && v <= best + 1 ? 1 : 2]++;
             checks++;
             if ((^trim[6 * (k - 1) +: 6]) === 1'bx || v > best + 1 || v < best - 1) begin
                 failures++;
@@ -319,7 +327,18 @@ module soave_encoder_bench;
                 failures++;
                 $display("failed: draw %0d, trim %0d at the end of its range (%0d), best %0d", draw, k, v, best);
             end
+
+            // active-low lines, the magnitude on the side of the sign
+            raised = trim[6 * (k - 1) + 5] ? ~trim[6 * (k - 1) +: 5] : 5'b11111;
+            lowered = trim[6 * (k - 1) + 5] ? 5'b11111 : ~trim[6 * (k - 1) +: 5];
+            checks++;
+            if (raise_n[5 * (k - 1) +: 5] !== raised || lower_n[5 * (k - 1) +: 5] !== lowered) begin
+                failures++;
+                $display("failed: draw %0d, trim %0d is %0d, raise_n %b and lower_n %b, expected %b and %b", draw, k, v,
+                         raise_n[5 * (k - 1) +: 5], lower_n[5 * (k - 1) +: 5], raised, lowered);
+            end
         end
+        $display("draw %0d: %0d trims at the best, %0d one step from it, %0d further", draw, off[0], off[1], off[2]);
     endtask
 
     // offsets and trim steps at the latch inputs
@@ -441,32 +460,34 @@ module soave_encoder_bench;
         cal = 1'b0;
     endtask
 
-    // EN low in the search drops the partial trims
-    task automatic abort_calibration(input int draw);
+    // EN low in the search or in a vote drops the partial trims, registered on the given edge after CAL
+    task automatic abort_calibration(input int draw, input int abort_edge, input string stage);
+        string what = $sformatf("draw %0d, EN low on edge %0d in the %s", draw, abort_edge, stage);
+
         @(posedge clk);
         #0.5 cal = 1'b1;
-        repeat (30) @(posedge clk);
+        repeat (abort_edge) @(posedge clk);
         #1 checks++;
         if (trim === '0) begin
             failures++;
-            $display("failed: draw %0d, no trim set 29 edges into a calibration", draw);
+            $display("failed: %s, no trim set by the edge before", what);
         end
-        check_bit($sformatf("draw %0d, cal_on in the search", draw), 1'b1, cal_on);
+        check_bit({"cal_on before ", what}, 1'b1, cal_on);
         #48.5 en = 1'b0;
         @(posedge clk);
-        #1 check_trims_cleared($sformatf("draw %0d, trims after EN low in the search", draw));
-        check_bit($sformatf("draw %0d, cal_on after EN low in the search", draw), 1'b0, cal_on);
-        check_bit($sformatf("draw %0d, cal_on_n after EN low in the search", draw), 1'b1, cal_on_n);
-        check_bit($sformatf("draw %0d, ready after EN low in the search", draw), 1'b0, ready);
+        #1 check_trims_cleared({"trims after ", what});
+        check_bit({"cal_on after ", what}, 1'b0, cal_on);
+        check_bit({"cal_on_n after ", what}, 1'b1, cal_on_n);
+        check_bit({"ready after ", what}, 1'b0, ready);
         cal = 1'b0;
         @(posedge clk);
         #1 en = 1'b1;
 
         for (int edge_count = 1; edge_count <= 12; edge_count++) begin
             @(posedge clk);
-            #1 check_bit($sformatf("draw %0d, ready after edge %0d past an aborted calibration", draw, edge_count), edge_count >= 10, ready);
+            #1 check_bit($sformatf("ready after edge %0d past %s", edge_count, what), edge_count >= 10, ready);
         end
-        check_trims_cleared($sformatf("draw %0d, trims past an aborted calibration", draw));
+        check_trims_cleared({"trims past ", what});
     endtask
 
     // RST_N clears the trims at once
@@ -531,13 +552,19 @@ module soave_encoder_bench;
             sleep_with_trims(draw);
             ramp_codes();
         end
-        if (draw == 2) abort_calibration(draw);
+        if (draw == 2) begin
+            abort_calibration(draw, 13, "search");
+            abort_calibration(draw, 19, "vote");
+            abort_calibration(draw, 26, "step out");
+        end
         if (draw == 3) reset_trims(draw);
     endtask
 
     initial begin
         real sweep;
         logic [15:1] pattern;
+
+        void'($value$plusargs("draw_seed=%d", draw_seed));
 
         // reset asserted after a zero delay, so the registers already wait on its edge
         #0 rst_n = 1'b0;

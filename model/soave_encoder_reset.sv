@@ -16,6 +16,8 @@ module soave_encoder_reset;
     logic cal_on;
     logic cal_on_n;
     logic [89:0] trim;
+    logic [74:0] raise_n;
+    logic [74:0] lower_n;
 
     int samples = 0;
     int unknowns = 0;
@@ -30,7 +32,9 @@ module soave_encoder_reset;
         .ready(ready),
         .cal_on(cal_on),
         .cal_on_n(cal_on_n),
-        .trim(trim)
+        .trim(trim),
+        .raise_n(raise_n),
+        .lower_n(lower_n)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -68,10 +72,11 @@ module soave_encoder_reset;
     task automatic sample(input string when);
         samples++;
         // each signal on its own, since Icarus 13 finds a concatenation of known bits unknown
-        if ($isunknown(code) || $isunknown(ready) || $isunknown(cal_on) || $isunknown(cal_on_n) || $isunknown(trim)) begin
+        if ($isunknown(code) || $isunknown(ready) || $isunknown(cal_on) || $isunknown(cal_on_n) || $isunknown(trim)
+                || $isunknown(raise_n) || $isunknown(lower_n)) begin
             unknowns++;
-            $display("unknown output %s at %.3f ns: code %b, ready %b, cal_on %b, cal_on_n %b, trim %h", when, $realtime,
-                     code, ready, cal_on, cal_on_n, trim);
+            $display("unknown output %s at %.3f ns: code %b, ready %b, cal_on %b, cal_on_n %b, trim %h, raise_n %h, lower_n %h",
+                     when, $realtime, code, ready, cal_on, cal_on_n, trim, raise_n, lower_n);
         end
     endtask
 
