@@ -15,7 +15,7 @@ vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 * the wake count
 vcal cal 0 pwl(0 0 120n 0 121n {vdd})
 
-* the ramp starts once ready is high again, 6.4 us after start
+* the ramp starts after ready is high again, 4.2 us after start
 vin_source vin_s 0 pwl(0 0.54 7.2u 0.54 20.0u 0.66 20.5u 0.66)
 
 .control
