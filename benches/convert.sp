@@ -16,7 +16,7 @@ vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 vcal cal 0 pwl(0 0 120n 0 121n {vdd})
 
 * the ramp starts after ready is high again, 4.2 us after start
-vin_source vin_s 0 pwl(0 0.54 7.2u 0.54 20.0u 0.66 20.5u 0.66)
+vin_source vin_s 0 pwl(0 0.54 5.0u 0.54 17.8u 0.66 18.3u 0.66)
 
 .control
 save v(clk) v(en) v(rst_n) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s) v(cal) v(vdda)
@@ -26,7 +26,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xdut.raiseb4_$k) v(xdut.raiseb3_$k) v(xdut.raiseb2_$k) v(xdut.raiseb1_$k) v(xdut.raiseb0_$k)
   save v(xdut.lowerb4_$k) v(xdut.lowerb3_$k) v(xdut.lowerb2_$k) v(xdut.lowerb1_$k) v(xdut.lowerb0_$k)
 end
-tran 0.5n 20.3u
+tran 0.5n 18.1u
 let input = v(vin_s) - 0.6
 set wr_singlescale
 set wr_vecnames

@@ -14,11 +14,12 @@ vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 * uncalibrated, every trim at its reset value
 vcal cal 0 0
 
-* The input steps to +33.5 mV 25 ns after the decision at 1050 ns, so every code up to the one registered at 1100 ns
-* comes from -2.5 mV and wake-up can be read up to 880 ns after EN. The code registered with READY at 1200 ns is
-* decided at 1150 ns from the new input. At the four corners' mean LSB, 33.5 mV lies at least 0.28 LSB from the
-* nearest threshold, and its code is an outer one.
-vin_source vin_s 0 pwl(0 0.5975 1075n 0.5975 1076n 0.6335)
+* The input steps to +33.5 mV 25 ns after the decision at 950 ns, so every code up to the one registered at 1000 ns
+* comes from -2.5 mV and wake-up can be read up to 780 ns after EN. The code registered with READY at 1200 ns is
+* decided at 1150 ns from the new input, 175 ns after the step, because with the step at 1075 ns the input behind
+* 600 ohm and the preamplifier's output had not settled by that decision at ss_cold (code 6, settled 7). At the
+* four corners' mean LSB, 33.5 mV lies at least 0.28 LSB from the nearest threshold, and its code is an outer one.
+vin_source vin_s 0 pwl(0 0.5975 975n 0.5975 976n 0.6335)
 
 .control
 save v(clk) v(en) v(rst_n) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s)

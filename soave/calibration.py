@@ -1,11 +1,11 @@
 """Calibrated thresholds: the latch row calibrates through the logic, then every comparator's threshold is found.
 
-The run has three decks. The first is the analog macro's .dc transfer, which refers a latch-input threshold to VIN.
-The second and third hold the bias block, the ladder and the 15 latches, each latch's signal pair driven by a
-source of its own at the preamplifier's output common mode through its share of the output node, and the
-preamplifier as its VBP diode alone. In the second the logic calibrates from power-up. The third starts again
-with the trims that the search left, as a later EN does, and bisects all 15 thresholds at once, because ngspice
-crashed on a stop in a transient that holds d_cosim."""
+Every deck holds the bias block, the preamplifier, the ladder and the 15 latches, each latch's signal pair driven by
+a source of its own at the preamplifier's output common mode through its share of the output node, so that all 15
+thresholds can be bisected at once. The decks share one netlist and so one mismatch draw. The first finds the
+output common mode, in the second the logic calibrates from power-up, and the third starts again with the trims
+that the search left, as a later EN does, takes the preamplifier's transfer and bisects the thresholds, because
+ngspice crashed on a stop in a transient that holds d_cosim. The transfer refers each threshold to VIN."""
 
 import os
 import sys
@@ -61,7 +61,7 @@ def row_deck(control, output_cm, trims=None, **values):
                   f"ct{k} t{k} 0 5f"]
 
     # each latch's saves on a line of their own, since save commands in a control loop crashed ngspice
-    saves = ["save v(cal) v(ready) v(vdda)", "save " + " ".join(f"v({name.lower()})" for name in TAPS if name != "T0")]
+    saves = ["save v(cal) v(ready) v(vdda) v(outp) v(outn) v(vin_s)", "save " + " ".join(f"v({name.lower()})" for name in TAPS if name != "T0")]
     saves += [f"save v(t{k}) " + " ".join(f"v({line.lower()})" for line in trim_lines(k)) for k in LATCHES]
     text = (DECKS / f"{control}.control").read_text().rstrip("\n").replace("$saves", "\n".join(saves))
     for name, value in dict(values, output_cm=output_cm).items():
@@ -104,15 +104,16 @@ def main(argv=None):
         print(f"error: signoff's environment is incomplete ({error})", file=sys.stderr)
         return 2
     try:
-        text = simulate((DECKS / "transfer.sp").read_text(), "transfer", folder, header, netlist)
-        transfer = read_pairs(folder / "transfer.txt")
+        idle = {k: 0 for k in LATCHES}
+        text = simulate(row_deck("commonmode", 0.36, idle), "commonmode", folder, header, netlist)
         output_cm = printed(text, ["output_cm"])["output_cm"]
 
         found = printed(simulate(row_deck("search", output_cm), "search", folder, header, netlist),
                         ["calibration_us"] + [f"trim{k}" for k in LATCHES])
         trims = {k: round(found[f"trim{k}"]) for k in LATCHES}
 
-        text = simulate(row_deck("thresholds", output_cm, trims, steps=STEPS, span=SPAN), "thresholds", folder, header, netlist)
+        text = simulate(row_deck("thresholds", output_cm, trims, steps=STEPS, span=SPAN, tran_stop=(8 + STEPS) * 100e-9 + 80e-9), "thresholds", folder, header, netlist)
+        transfer = read_pairs(folder / "transfer.txt")
         bisected = printed(text, [f"{name}{k}" for k in LATCHES for name in ("difference", "ends")])
         thresholds = {k: referred(transfer, bisected[f"difference{k}"]) for k in LATCHES}
     except (CalibrationError, ModelError, OSError) as error:

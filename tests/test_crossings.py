@@ -112,7 +112,8 @@ def stand_in(levels, delays):
         settled = edge + (delay or 0)
         out += [f"{settled + 0.2:.2f}n {before:g}", f"{settled + 0.3:.2f}n {level * 1.8:g}"]
         before = level * 1.8
-    return "\n".join([".subckt soave_latch VDDA VSSA INP INN REFP REFN CLK EN ENB OUT",
+    return "\n".join([".subckt soave_latch VDDA VSSA INP INN REFP REFN CLK EN ENB CAL CALB VTRIM RAISEB4 RAISEB3 RAISEB2 "
+                      "RAISEB1 RAISEB0 LOWERB4 LOWERB3 LOWERB2 LOWERB1 LOWERB0 OUT",
                       f"VOUT OUT 0 PWL({' '.join(out)})", f"VOP OP 0 PWL({' '.join(rise)})", "VON ON 0 0",
                       "VTAIL TAIL 0 0", "VCLKL CLKL 0 0", ".ends"])
 

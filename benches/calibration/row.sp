@@ -1,13 +1,15 @@
-soave calibration: the latch row with the bias block and the ladder, each latch's signal pair from a source of its own
+soave calibration: the analog blocks with each latch's signal pair from a source of its own
 .options klu
 
-* bias block and ladder as in the macro
+* bias block, preamplifier and ladder as in the macro; the preamplifier's outputs drive no latch here, so its
+* transfer refers the latches' thresholds to VIN with the draws of this sample
 xbias vdda 0 ibias en enb vbp vtrim soave_bias
+xpreamp vdda 0 vin vref outp outn vbp en enb soave_preamp
 xladder vdda 0 vbp tm7 tm6 tm5 tm4 tm3 tm2 tm1 t0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 soave_ladder
-* the preamplifier's VBP diode, one 20 uA unit
-xdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire load estimates as in the macro
+cw_outp outp 0 100f
+cw_outn outn 0 100f
 cw_tm7 tm7 0 10f
 cw_tm6 tm6 0 10f
 cw_tm5 tm5 0 10f
@@ -24,7 +26,7 @@ cw_tp5 tp5 0 10f
 cw_tp6 tp6 0 10f
 cw_tp7 tp7 0 10f
 
-* the fixture's input, tied so the operating point has no floating node
+* input at the window centre
 vin_source vin_s 0 0.6
 
 vclk_source clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
