@@ -7,7 +7,7 @@ LOGIC = build/logic/soave_logic.vvp
 LOGIC_SOURCES = rtl/soave_encoder.sv rtl/soave_calibration.sv rtl/soave_logic.sv sim/soave_logic_cosim.sv
 JOBS ?= 8
 
-.PHONY: all build logic encoder top unit test signoff noise-sweep layout crossings crossings-full flow model-linearity model-yield datasheet-plots clean
+.PHONY: all build logic encoder top unit test signoff noise-sweep layout crossings crossings-full flow model-linearity model-yield model-yield-calibrated calibration-mismatch calibrated-ramps datasheet-plots clean
 
 all: build signoff
 
@@ -55,6 +55,15 @@ model-linearity: build
 
 model-yield: build
 	$(PYTHON) scripts/model_runs.py yield -j $(JOBS)
+
+model-yield-calibrated: build
+	$(PYTHON) scripts/model_runs.py yield --residuals build/calibration/mismatch -j $(JOBS)
+
+calibration-mismatch: build
+	$(PYTHON) scripts/calibration_runs.py mismatch -j $(JOBS)
+
+calibrated-ramps: build
+	$(PYTHON) scripts/calibration_runs.py ramps -j $(JOBS)
 
 datasheet-plots:
 	$(PYTHON) scripts/plot_datasheet.py
