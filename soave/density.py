@@ -1,10 +1,13 @@
 """DNL and INL by code density, and the converter's yield over drawn comparator offsets, on the real-number model."""
 
+import concurrent.futures
+import math
 import random
 from pathlib import Path
 
+from .codes import CodeError
 from .dnl import dnl, transitions
-from .model import ModelError, run_model, write_parameters
+from .model import ModelError, levels, preamplifier, run_model, write_parameters
 
 INNER = range(-7, 7)
 LEAST_HITS = 1000
@@ -62,15 +65,22 @@ def draw_offsets(values, latch_sigma, preamp_sigma, generator):
     return drawn
 
 
-def draw_figures(values, folder, span, clocks=2048):
-    """(worst |DNL| in LSB, missing codes) of one drawn converter, from the model and encoder on a slow noiseless
-    ramp over +-span."""
+def draw_figures(values, folder, span, clocks=2048, noise_seed=None):
+    """(worst |DNL| in LSB, missing codes) of one drawn converter, from the model and encoder on a slow ramp over
+    +-span, noiseless unless a noise seed is given."""
     Path(folder).mkdir(parents=True, exist_ok=True)
     parameter_file = Path(folder) / "draw.txt"
-    write_parameters(dict(values, noise_rms=0.0), parameter_file)
-    taken = run_model(Path(folder), parameter_file, span, clocks=clocks + 20, start=1000.0, duration=100.0 * clocks)
+    write_parameters(values if noise_seed is not None else dict(values, noise_rms=0.0), parameter_file)
+    extra = () if noise_seed is None else (f"+noise_seed={noise_seed}",)
+    taken = run_model(Path(folder), parameter_file, span, clocks=clocks + 20, start=1000.0, duration=100.0 * clocks,
+                      extra=extra)
     missing = len(set(range(-8, 8)) - {code for _, code in taken})
-    steps, _ = dnl(transitions(*zip(*taken)))
+
+    # a converter without an end code or a transition has no DNL, and counts as a miss
+    try:
+        steps, _ = dnl(transitions(*zip(*taken)))
+    except CodeError:
+        return math.inf, missing
     return max(abs(step) for step in steps), missing
 
 
@@ -82,5 +92,45 @@ def yield_share(values, latch_sigma, preamp_sigma, draws, seed, folder, span):
     for _ in range(draws):
         drawn = dict(values, **draw_offsets(values, latch_sigma, preamp_sigma, generator))
         found.append(draw_figures(drawn, folder, span))
+    good = sum(1 for largest, missing in found if largest <= 0.5 and missing == 0)
+    return good / draws, found
+
+
+# yield after calibration
+
+def residual_offsets(values, sigmas, generator):
+    """Offsets at the preamplifier output that move comparator k's threshold at VIN by a draw of sigmas[k].
+
+    The residuals are measured at VIN, so the middle comparator's is drawn in full. Each moved threshold is taken
+    back through the model's transfer, so an outer one moves by exactly its draw where the gain is compressed."""
+    if sorted(sigmas) != list(range(1, 16)) or any(not sigma >= 0 for sigma in sigmas.values()):
+        raise ModelError("need a sigma of zero or more for each of the comparators 1 to 15")
+    nominal = levels(dict(values, **{f"offset{k}": 0.0 for k in range(1, 16)}))
+    drawn = {}
+    for k in range(1, 16):
+        moved = nominal[k - 1] + generator.gauss(0.0, sigmas[k])
+        drawn[f"offset{k}"] = preamplifier(moved, values["gain"], values["swing_positive"], values["swing_negative"]) \
+            - values["scale"] * values[f"tap{k}"]
+    return drawn
+
+
+def _noisy_draws(work):
+    folder, span, draws = work
+    return [(index, draw_figures(values, folder, span, noise_seed=index + 1)) for index, values in draws]
+
+
+def calibrated_share(values, sigmas, draws, seed, folder, span, jobs=1):
+    """Share of converters with |DNL| within 0.5 LSB and no missing code when every comparator's threshold at VIN
+    takes a seeded draw of its own residual sigma, and each draw's worst |DNL| and missing codes.
+
+    Every draw runs on a noisy ramp, its noise from the seed of its own number. The draws are made before the runs,
+    so the figures do not depend on jobs."""
+    generator = random.Random(seed)
+    drawn = [(index, dict(values, **residual_offsets(values, sigmas, generator))) for index in range(draws)]
+    jobs = max(1, min(jobs, draws))
+    work = [(Path(folder) / f"slot{slot}", span, drawn[slot::jobs]) for slot in range(jobs)]
+    with concurrent.futures.ProcessPoolExecutor(jobs) as pool:
+        found = dict(pair for part in pool.map(_noisy_draws, work) for pair in part)
+    found = [found[index] for index in range(draws)]
     good = sum(1 for largest, missing in found if largest <= 0.5 and missing == 0)
     return good / draws, found
