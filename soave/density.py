@@ -125,6 +125,8 @@ def calibrated_share(values, sigmas, draws, seed, folder, span, jobs=1):
 
     Every draw runs on a noisy ramp, its noise from the seed of its own number. The draws are made before the runs,
     so the figures do not depend on jobs."""
+    if not values.get("noise_rms", 0.0) > 0:
+        raise ModelError("the model's noise is off (noise_rms is zero or missing)")
     generator = random.Random(seed)
     drawn = [(index, dict(values, **residual_offsets(values, sigmas, generator))) for index in range(draws)]
     jobs = max(1, min(jobs, draws))

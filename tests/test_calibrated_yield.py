@@ -79,6 +79,11 @@ def test_calibrated_share_on_the_model(tmp_path):
     assert again == (share, found)
 
 
+def test_calibrated_share_needs_the_noise(tmp_path):
+    with pytest.raises(model.ModelError, match="noise is off"):
+        density.calibrated_share(quiet(), {k: 0.0 for k in range(1, 16)}, 3, seed=1, folder=tmp_path, span=0.048)
+
+
 # residual folder
 
 def residuals(tmp_path):

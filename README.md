@@ -172,6 +172,9 @@ ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-s
 | `make flow` | the encoder through the stock OpenROAD flow, into build/flow/ |
 | `make model-linearity` | INL and DNL of the model by code density at the four corners (doc/model_linearity.rst) |
 | `make model-yield` | the model's DNL yield over 1000 draws of comparator offsets at tt and ff_hot (doc/model_yield.rst) |
+| `make calibration-mismatch` | every comparator's threshold after calibration over 30 mismatch samples at tt and ff_hot (doc/calibration_mismatch.rst) |
+| `make calibrated-ramps` | the ramp after calibration over 10 mismatch samples at tt and ff_hot, DNL and missing codes of each (doc/calibrated_ramps.rst) |
+| `make model-yield-calibrated` | the model's DNL yield with the residuals of `make calibration-mismatch`, beside the uncalibrated one (doc/model_yield.rst) |
 | `make datasheet-plots` | the datasheet's curves from the last signoff run in build/ |
 | `python3 -m soave.kit benches/blocks/NAME.cir [CORNER]` | one block bench at one corner |
 
