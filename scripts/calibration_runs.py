@@ -124,8 +124,9 @@ def unjudged(results):
     words = [f"{', '.join(result['unjudged'])} at {corner}" for corner, result in results.items() if result["unjudged"]]
     if not words:
         return ""
-    return (" signoff gave no value to " + "; ".join(words) + ", and those sigmas come from the samples' logs "
-            "alone.")
+    count = sum(len(result["unjudged"]) for result in results.values())
+    return (" signoff gave no value to " + "; ".join(words) + (", and those sigmas come" if count > 1 else
+            ", and that sigma comes") + " from the samples' logs alone.")
 
 
 def mismatch_page(results, generated_line):
@@ -146,7 +147,7 @@ def mismatch_page(results, generated_line):
                        f"     - {result['search_ends']}\n")
     count = RUNS["mismatch"]["samples"]
     bench = fill(f"""Every comparator's threshold after the foreground calibration was found in each of {count} mismatch
-samples at tt and ff_hot, with signoff's fixed seeds. The calibration bench runs three decks for each sample. The
+samples at {" and ".join(CORNERS)}, with signoff's fixed seeds. The calibration bench runs three decks for each sample. The
 first is the .dc transfer of the analog macro with the latches in reset, which refers a latch-input difference to
 VIN. The second holds the bias block, the ladder and the 15 latches as transistors and the logic through d_cosim,
 which calibrates the row from power-up. Each latch's signal pair is driven there by a source of its own at the
@@ -241,8 +242,8 @@ def ramps_page(results, generated_line):
      - Code path faults
      - Result
 {rows}""")
-    about = fill(f"""Each of {RUNS["ramps"]["samples"]} mismatch samples at tt and ff_hot, with signoff's fixed seeds,
-runs the whole macro with its logic through d_cosim. The logic calibrates the latch row from power-up, and a rising
+    about = fill(f"""Each of {RUNS["ramps"]["samples"]} mismatch samples at {" and ".join(CORNERS)}, with signoff's fixed
+seeds, runs the whole macro with its logic through d_cosim. The logic calibrates the latch row from power-up, and a rising
 ramp of 256 clocks over +-48 mV x T / 300.15 K then starts at 7.2 us, once the calibration has ended. DNL is taken
 by soave.dnl from the codes read with READY high, and the code path faults by soave.codes, which compares every
 registered code with the latches' decisions decoded. A sample is good when every inner code's abs(DNL) is within
