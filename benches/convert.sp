@@ -19,7 +19,7 @@ vcal cal 0 pwl(0 0 120n 0 121n {vdd})
 vin_source vin_s 0 pwl(0 0.54 5.0u 0.54 17.8u 0.66 18.3u 0.66)
 
 .control
-save v(clk) v(en) v(rst_n) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s) v(cal) v(vdda)
+save v(clk) v(en) v(rst_n) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s) v(cal) v(vdda) vvdda#branch
 save v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
 * every trim line, read at the end
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -37,6 +37,13 @@ meas tran cal_rise when v(cal) = 0.9 rise = 1
 meas tran ready_rise when v(ready) = 0.9 rise = 1
 let calibration_us = (ready_rise - cal_rise) * 1e6
 print calibration_us
+
+* VDDA current while the calibration runs and while the ramp converts after it, not judged
+meas tran i_calibrating avg i(vvdda) from=1.5u to=3.5u
+meas tran i_converting avg i(vvdda) from=8u to=17u
+let i_vdda_calibrating_ma = -i_calibrating * 1e3
+let i_vdda_converting_ma = -i_converting * 1e3
+print i_vdda_calibrating_ma i_vdda_converting_ma
 
 * each latch's trim after calibration, in units, from its active-low lines
 let last = length(time) - 1

@@ -252,3 +252,86 @@ The real-number model, its block runs and the mismatch draws on it added these c
      - minor
      - Not mended. The wake-up row is judged on the transistors. The datasheet's wake-up curve shows both.
      - wake bench; datasheet wake-up curve
+
+The review of the specification as built (run of 4c4c27e) gave K1 to K5, and the calibration that K1 asked for
+added T1 to T5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Each comparator's random offset is 11.4 mV sigma at its latch input at tt and 14.8 mV at ff_hot, 1.45 and
+       2.26 mV at VIN, so only 7.1% (tt) and 0.5% (ff_hot) of 1000 model draws keep every DNL within 0.5 LSB with
+       no missing code.
+     - serious
+     - Every latch has a 5-bit sign-magnitude current trim into XN or XP, and a foreground calibration started by
+       CAL switches every latch's signal pair onto its own tap pair and searches all 15 trims at once. The trims
+       are held on VDDD while EN is low.
+     - calibration bench (calibrated threshold rows, 10 samples in CI, 30 in make calibration-mismatch); convert
+       bench at every corner (calibration time, trim range, codes after it); make calibrated-ramps; make
+       model-yield-calibrated
+   * - K2
+     - The crossing run of e0ff577 read CODE[2] low over four codes at fs_hot, while an identical deck read every
+       code, and no bench compared the co-simulated code with the latches that drive it.
+     - serious
+     - The convert, ramp and wake benches save T[15:1] and count the registering edges at which CODE differs from
+       the thermometer decoded as the encoder defines it. Three reruns of that ramp (two side by side at e0ff577,
+       one on 4c4c27e) read every code and did not reproduce it (doc/notes/crossings-code-bit.rst).
+     - rows code_path, code_path_ramp and code_path_wake at every corner
+   * - K3
+     - The latch row kicks VIN through 600 ohm by about 26 mV peak to peak every clock at tt, and VREF behind 10
+       ohm by about 7 mV.
+     - moderate
+     - Measured, not mended. The port table states the source impedances assumed for VIN and VREF.
+     - kick bench at every corner (stretch rows kick_vin and kick_vref at 5 mV)
+   * - K4
+     - The wake bench wakes at -2.5 mV, where only comparators 7 and 8 decide, so an outer threshold still
+       settling goes unseen.
+     - minor
+     - The wake bench steps to +33.5 mV after its wake-up window and checks that the code registered with READY
+       equals the code it settles to, an outer one.
+     - row wake_outer at every corner
+   * - K5
+     - The noise figure leaves out the comparators' own decision noise, and the active current counts VDDA alone.
+     - minor
+     - The datasheet says both and gives the supply current of VDDA and VDDD.
+     - datasheet
+   * - T1
+     - A trim source whose drain moves onto XP or XN with the code adds capacitance there, to which the threshold
+       moves about 40 mV/fF, more than its current moves it; a first source on TAIL moved the threshold the
+       wrong way.
+     - serious
+     - The trim sources' drains stay on XP and XN in every state and each source is switched at its own source
+       (doc/notes/latch-trim-capacitance.rst).
+     - latch_trim block bench; calibration bench
+   * - T2
+     - A d_cosim output port wider than 32 bits made every transient of the macro with its logic more than ten
+       times slower.
+     - serious
+     - The wrapper packs its outputs into ports of at most 30 bits (doc/notes/cosim-port-width.rst).
+     - every bench with the logic; CI run time
+   * - T3
+     - ngspice crashed on a stop condition in a transient that holds d_cosim.
+     - moderate
+     - The calibration bench runs the search to a fixed time and bisects the thresholds in a second deck whose
+       sources hold the trims the search left (doc/notes/cosim-stop.rst).
+     - calibration bench
+   * - T4
+     - The shorter search takes one decision a trim step, 50 ns after the trim lines change, so a trim source
+       that settles slowly would steer every step.
+     - moderate
+     - The two votes of 7 decisions after the search correct the result by one step. On transistors the
+       calibrated rows and the convert bench show what is left.
+     - calibration bench; convert bench
+   * - T5
+     - With its step at 1075 ns the wake bench's outer code was decided 75 ns after the step, before the input
+       behind 600 ohm and the preamplifier's output had settled, and read 6 against a settled 7 at ss_cold.
+     - minor
+     - The step moved to 975 ns, 175 ns before the decision that READY's edge registers.
+     - row wake_outer at ss_cold

@@ -5,9 +5,13 @@ a source of its own at the preamplifier's output common mode through its share o
 thresholds can be bisected at once. The decks share one netlist and so one mismatch draw. The first finds the
 output common mode, in the second the logic calibrates from power-up, and the third starts again with the trims
 that the search left, as a later EN does, takes the preamplifier's transfer and bisects the thresholds, because
-ngspice crashed on a stop in a transient that holds d_cosim. The transfer refers each threshold to VIN."""
+ngspice crashed on a stop in a transient that holds d_cosim. The transfer refers each threshold to VIN.
+
+With --drift the run also calibrates at 27 C and 1.8 V on the same draw and finds the thresholds again at the
+corner with those trims."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -83,6 +87,38 @@ def simulate(text, name, folder, header, netlist):
         raise CalibrationError(str(error)) from None
 
 
+def at_room(header, folder):
+    """The corner's header at 27 C and 1.8 V, with its models, resistors and mismatch draw kept."""
+    text = Path(header).read_text()
+    text, temps = re.subn(r"^\.temp[ \t]+\S+[ \t]*$", ".temp 27", text, flags=re.M)
+    text, supplies = re.subn(r"^\.param vdd=\S+[ \t]*$", ".param vdd=1.8", text, flags=re.M)
+    if temps != 1 or supplies != 1:
+        raise CalibrationError(f"{header}: expected one .temp and one .param vdd line")
+    room = Path(folder) / "header_room.spice"
+    room.write_text(text)
+    return room
+
+
+def calibrate(folder, header, netlist, suffix=""):
+    """The output common mode, the calibration time and the trims that the search leaves."""
+    idle = {k: 0 for k in LATCHES}
+    text = simulate(row_deck("commonmode", 0.36, idle), "commonmode" + suffix, folder, header, netlist)
+    output_cm = printed(text, ["output_cm"])["output_cm"]
+    found = printed(simulate(row_deck("search", output_cm), "search" + suffix, folder, header, netlist),
+                    ["calibration_us"] + [f"trim{k}" for k in LATCHES])
+    return output_cm, found["calibration_us"], {k: round(found[f"trim{k}"]) for k in LATCHES}
+
+
+def thresholds(folder, header, netlist, output_cm, trims, suffix=""):
+    """Every comparator's threshold at VIN with the given trims, and the bisections that ended at a bracket end."""
+    text = simulate(row_deck("thresholds", output_cm, trims, steps=STEPS, span=SPAN, tran_stop=(8 + STEPS) * 100e-9 + 80e-9),
+                    "thresholds" + suffix, folder, header, netlist)
+    transfer = read_pairs(folder / "transfer.txt")
+    bisected = printed(text, [f"{name}{k}" for k in LATCHES for name in ("difference", "ends")])
+    return ({k: referred(transfer, bisected[f"difference{k}"]) for k in LATCHES},
+            sum(round(bisected[f"ends{k}"]) for k in LATCHES))
+
+
 def referred(transfer, difference):
     """The input at which the preamplifier's output difference reaches difference, by linear interpolation."""
     inputs, outputs = transfer
@@ -103,32 +139,34 @@ def main(argv=None):
     except KeyError as error:
         print(f"error: signoff's environment is incomplete ({error})", file=sys.stderr)
         return 2
+    drift = "--drift" in (sys.argv[1:] if argv is None else argv)
     try:
-        idle = {k: 0 for k in LATCHES}
-        text = simulate(row_deck("commonmode", 0.36, idle), "commonmode", folder, header, netlist)
-        output_cm = printed(text, ["output_cm"])["output_cm"]
+        output_cm, calibration_us, trims = calibrate(folder, header, netlist)
+        found, ends = thresholds(folder, header, netlist, output_cm, trims)
 
-        found = printed(simulate(row_deck("search", output_cm), "search", folder, header, netlist),
-                        ["calibration_us"] + [f"trim{k}" for k in LATCHES])
-        trims = {k: round(found[f"trim{k}"]) for k in LATCHES}
-
-        text = simulate(row_deck("thresholds", output_cm, trims, steps=STEPS, span=SPAN, tran_stop=(8 + STEPS) * 100e-9 + 80e-9), "thresholds", folder, header, netlist)
-        transfer = read_pairs(folder / "transfer.txt")
-        bisected = printed(text, [f"{name}{k}" for k in LATCHES for name in ("difference", "ends")])
-        thresholds = {k: referred(transfer, bisected[f"difference{k}"]) for k in LATCHES}
+        # calibrated at 27 C and 1.8 V, the thresholds found again at the corner with those trims
+        if drift:
+            room = calibrate(folder, at_room(header, folder), netlist, "_room")
+            moved, moved_ends = thresholds(folder, header, netlist, output_cm, room[2], "_drift")
     except (CalibrationError, ModelError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     print(f"output_cm_v = {output_cm:.5f}")
-    print(f"calibration_us = {found['calibration_us']:.3f}")
+    print(f"calibration_us = {calibration_us:.3f}")
     for k in LATCHES:
-        print(f"threshold{k}_mv = {thresholds[k] * 1e3:.5f}")
+        print(f"threshold{k}_mv = {found[k] * 1e3:.5f}")
     for k in LATCHES:
         print(f"trim{k} = {trims[k]}")
     print(f"trim_ends = {sum(abs(trims[k]) == TRIM_END for k in LATCHES)}")
-    print(f"search_ends = {sum(round(bisected[f'ends{k}']) for k in LATCHES)}")
-    print(f"centre_mv = {thresholds[8] * 1e3:.5f}")
+    print(f"search_ends = {ends}")
+    print(f"centre_mv = {found[8] * 1e3:.5f}")
+    if drift:
+        for k in LATCHES:
+            print(f"drift{k}_mv = {(moved[k] - found[k]) * 1e3:.5f}")
+        for k in LATCHES:
+            print(f"room_trim{k} = {room[2][k]}")
+        print(f"drift_search_ends = {moved_ends}")
     return 0
 
 

@@ -7,16 +7,18 @@ thresholds sit at (k - 8) x 5 mV for k = 1 to 15. It runs from 1.62 to 1.98 V ov
 and a 10 uA bias current come from the chip.
 
 ```
-            +-----------+  OUTP, OUTN  +--------------------+  T[15:1]  +------------+
- VIN  ----->| preamp    |------------->| 15 x StrongARM     |---------->| encoder    |--> CODE[3:0]
- VREF ----->| gain 8    |              | + SR latch         |           | SV, on CLK |--> READY
-            +--+-----+--+              | + clock gate       |<-- CLK -->|            |
-          IREF |     | VBP             +----^---------^-----+           +------------+
-            +--+---+ |   +-------------+    |         | ENB
- IBIAS ---->| bias |  +->| ladder      |----+ taps    |
- EN ------->| PD   |     | t(-7)..t(+7)|              |
-            +--+---+     +-------------+              |
-               +--------------------------------------+
+            +-----------+  OUTP, OUTN  +--------------------+  T[15:1]  +-------------+
+ VIN  ----->| preamp    |------------->| 15 x StrongARM     |---------->| logic       |--> CODE[3:0]
+ VREF ----->| gain 8    |              | + offset trim      |  trims    | encoder and |--> READY
+            +--+-----+--+              | + input switches   |<----------| calibration |<-- CAL
+          IREF |     | VBP             | + SR latch         | CAL_ON    | SV, on CLK  |<-- RST_N
+            +--+---+ |                 |                    |<----------|             |
+            |      | |   +-----------+ +-^---------^------^-+<-- CLK -->+-------------+
+ IBIAS ---->| bias |-+-->| ladder    |---+ taps    |      | VTRIM
+ EN ------->| PD   |     | t(-7)..   |             | ENB  |
+            +--+-+-+     +-----------+             |      |
+               | +---------------------------------+      |
+               +------------------------------------------+
 ```
 
 A PMOS differential pair of gain 8 (pfet_01v8_lvt, its n-well on its common source) drives 15 StrongARM latches.
@@ -30,6 +32,16 @@ The middle latch takes OUTN and OUTP crosswise on its tap pair instead of the ce
 pairs carry the signal, its offset at the input halves, and its threshold stays at zero without the ladder.
 The encoder applies three-input majority bubble correction, counts the ones less 8 and registers the two's
 complement code on the rising edge. READY rises on the tenth rising edge at which EN is registered high.
+
+Every latch carries an offset trim: binary PMOS current sources of 1 to 16 units of 0.175 uA, mirrored from a
+diode in the bias block (VTRIM), feed its XN node to raise the threshold or its XP node to lower it, 31 units
+either way. A calibration in the logic sets all 15 trims at once. It starts on a rising CAL registered with EN
+high, waits for READY's wake count, switches every latch's signal pair onto its own tap pair so that both pairs see
+one node pair at the operating common mode, and searches each trim, sign first and then its five magnitude bits,
+one decision a step, before two votes of seven decisions correct the result by one step. READY stays low from the
+edge that registers CAL until 2 clocks after the inputs return, 40 clocks in all when CAL rises with EN. The
+trims are registers on VDDD, cleared by RST_N and held while EN is low, so a later EN wakes calibrated. Until a
+calibration has run the trims sit at zero and the converter works uncalibrated.
 In power-down every bias node is held: VBP and the tail gates at VDDA, the IBIAS diode's gate and the sinks' gate
 VSINK at VSSA.
 
@@ -133,8 +145,9 @@ crossings.
 | CLK | in | 10 MHz, 50% duty cycle, rail to rail |
 | EN | in | power-up, synchronous to CLK, changes while CLK is high |
 | RST_N | in | encoder reset, active low, asserted asynchronously, released synchronously to CLK |
+| CAL | in | starts a calibration on its rising edge registered with EN high; synchronous to CLK, changes while CLK is high |
 | CODE[3:0] | out | signed code, -8 to +7 |
-| READY | out | code valid |
+| READY | out | code valid, low while a calibration runs |
 
 ## Contents
 
