@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""usage: python3 scripts/calibration_runs.py mismatch|ramps [-j JOBS] [--from DIR]"""
+"""usage: python3 scripts/calibration_runs.py mismatch|ramps [-j JOBS] [--from DIR] [--samples N]"""
 
 import argparse
 import datetime
@@ -272,7 +272,12 @@ def main(argv=None):
     parser.add_argument("run", choices=sorted(RUNS))
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--from", dest="source", type=Path, help="an existing run folder, read without simulating")
+    parser.add_argument("--samples", type=int, help="mismatch samples at each corner, in place of the run's own count")
     args = parser.parse_args(argv)
+    if args.samples is not None:
+        if args.samples < 2:
+            parser.error("--samples needs at least 2")
+        RUNS[args.run]["samples"] = args.samples
 
     folder = args.source.resolve() if args.source else simulate(args.run, args.jobs)
     try:
