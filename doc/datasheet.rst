@@ -216,6 +216,61 @@ clocked steady state and checked one bracket width either side at once and five 
 simulation of the macro runs with the gear method at reltol 1e-4, and the sleep bench with the trapezoidal rule at
 reltol 1e-6 (doc/notes/decision-convergence.rst).
 
+Calibration
+-----------
+
+Every latch carries an offset trim of 31 units either way. A unit is a PMOS source of 0.42 by 2 um on VDDA behind
+its own switch, its gate on VTRIM, a 64-unit diode in the bias block that carries 11.2 uA, so a unit carries
+0.175 uA. Bits of 1, 2, 4, 8 and 16 units feed XN to raise the threshold or XP to lower it. Their drains stay on
+XN and XP in every state and each bit is switched at its source, because the threshold moves about 40 mV for each
+fF on those nodes, more than a trim current moves it (doc/notes/latch-trim-capacitance.rst). The trim lines are
+active low and come from the logic, decoded from a sign and a 5-bit magnitude a latch. In power-down VTRIM is held
+at VDDA, so every source is off.
+
+For the calibration every latch's signal pair is switched onto its own tap pair by NMOS switches of 1 by 0.15 um,
+so that both pairs see one node pair at the operating common mode. The middle latch, which takes the outputs
+crosswise, then sees OUTN and OUTP on both pairs. The tap pair passes through matched switches that are always on,
+so both pairs see the same series resistance and kick.
+
+The trim's step and range at the latch's input, from the latch_trim block bench (``python3 -m soave.kit
+benches/blocks/latch_trim.cir CORNER``, schematic, the bias block's diode at its current):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step, 1 to 31 units
+     - Range, 31 units
+   * - tt
+     - 2.9 to 3.6 mV
+     - ±105 mV
+   * - ss_cold
+     - 3.1 to 3.8 mV
+     - ±110 mV
+   * - ff_hot
+     - 1.9 to 2.7 mV
+     - ±70 mV
+
+At ff_hot, where the preamplifier's gain is least (6.5), the step is at most 0.41 mV (0.08 LSB) at VIN and the range 4.7
+times the latch's 14.8 mV offset sigma there. The same bench at the eleven crossings of the specification's ranges
+gave steps of 1.9 to 4.7 mV and ranges of at least ±67.5 mV (ff, 1.98 V, -40 C), and the latch's decision bench
+(latch_tran) met its centre and outer decisions at every crossing with decisions 1.7 to 4.0 ns after the clock.
+
+A calibration starts at a rising edge of CLK that registers CAL high after a registered low, with EN registered
+high. The logic first waits for READY's wake count, so CAL may rise with EN. It then sets CAL_ON, waits 8 clocks for
+the inputs and the ladder, and searches all 15 trims at once: the sign from one decision at zero trim, then each
+magnitude bit from 16 down, kept while the latch keeps its polarity at zero trim, one decision a step. Two votes of
+7 decisions then correct the result by one step, first at the trim found and then one step further out. After 2
+more clocks with the inputs back on the preamplifier READY follows the encoder again. The calibration takes 40
+clocks from CAL to READY when CAL rises with EN and 31 when the converter is awake. EN low during a calibration
+stops it and clears every trim. Trims are registers on VDDD, cleared by RST_N and held while EN is low.
+
+The search tolerates a comparator whose decisions near its toggle point are random, because a single decision far
+from the toggle point is reliable and the votes correct what a noisy one leaves. In the encoder's bench, with each
+comparator's offset drawn at 15 mV sigma at the latch, trim steps of 2.5 mV within ±10% and the model's latch noise
+at 0.3 step rms, every trim of 40 further seed pairs ended within one step of the best trim (0 of 2400 more than a
+step away).
+
 Real-number model
 -----------------
 
