@@ -119,6 +119,18 @@ def thresholds(folder, header, netlist, output_cm, trims, suffix=""):
             sum(round(bisected[f"ends{k}"]) for k in LATCHES))
 
 
+def steps_dnl(levels):
+    """DNL of the 14 steps between 15 thresholds, each step against their mean."""
+    values = [levels[k] for k in sorted(levels)]
+    if len(values) < 3:
+        raise CalibrationError("fewer than three thresholds")
+    steps = [b - a for a, b in zip(values, values[1:])]
+    mean = (values[-1] - values[0]) / len(steps)
+    if mean <= 0:
+        raise CalibrationError("the thresholds do not rise with the comparator")
+    return [step / mean - 1 for step in steps]
+
+
 def referred(transfer, difference):
     """The input at which the preamplifier's output difference reaches difference, by linear interpolation."""
     inputs, outputs = transfer
@@ -161,6 +173,8 @@ def main(argv=None):
     print(f"trim_ends = {sum(abs(trims[k]) == TRIM_END for k in LATCHES)}")
     print(f"search_ends = {ends}")
     print(f"centre_mv = {found[8] * 1e3:.5f}")
+    for dnl in steps_dnl(found):
+        print(f"dnl_lsb = {dnl:.5f}")
     if drift:
         for k in LATCHES:
             print(f"drift{k}_mv = {(moved[k] - found[k]) * 1e3:.5f}")

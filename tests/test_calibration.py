@@ -37,3 +37,13 @@ def test_at_room_without_a_temperature_fails(tmp_path):
     header.write_text("* tt\n.param vdd=1.8\n")
     with pytest.raises(calibration.CalibrationError):
         calibration.at_room(header, tmp_path)
+
+
+def test_steps_dnl_known_answer():
+    levels = {1: 0.0, 2: 5.0, 3: 12.5, 4: 15.0}
+    assert calibration.steps_dnl(levels) == pytest.approx([0.0, 0.5, -0.5])
+
+
+def test_steps_dnl_of_falling_thresholds_fails():
+    with pytest.raises(calibration.CalibrationError):
+        calibration.steps_dnl({1: 3.0, 2: 2.0, 3: 1.0})
