@@ -53,10 +53,11 @@ Ports and timing
      - encoder
    * - VIN
      - in
-     - sensed output, 0.6 V through 600 ohm
+     - sensed output, 0.6 V, source impedance 600 ohm (the sense network)
    * - VREF
      - in
-     - 0.6 V reference
+     - 0.6 V reference, source impedance 10 ohm as the benches drive it; the window centre depends on both
+       source impedances, because the latch row kicks both pins
    * - IBIAS
      - in
      - 10 uA bias current
@@ -68,14 +69,18 @@ Ports and timing
      - power-up, synchronous to CLK, must change while CLK is high
    * - RST_N
      - in
-     - encoder reset, active low, asserted asynchronously; its release must be synchronous to CLK, since the
+     - logic reset, clears the code, READY and every trim, active low, asserted asynchronously; its release must be synchronous to CLK, since the
        flow times recovery and removal against it
+   * - CAL
+     - in
+     - starts a calibration at the rising edge of CLK that registers it high after a registered low, with EN
+       registered high; synchronous to CLK, must change while CLK is high
    * - CODE[3:0]
      - out
      - two's complement code, positive for VIN above VREF, registered on the rising edge of CLK
    * - READY
      - out
-     - code valid
+     - code valid, low while a calibration runs
 
 The latches decide on the falling edge of CLK and the encoder registers the code on the next rising edge, so a
 code appears half a clock after its sample and holds for one period. READY rises on the tenth rising edge at
@@ -83,8 +88,10 @@ which EN is registered high, counting that edge, so its delay after EN is 950 ns
 falling edge of CLK and 1000 ns when it rises just after the rising edge (9.5 to 10 periods at 10 MHz). It falls
 on the first rising edge at which EN is registered low. In the wake bench EN rises 80 ns before a rising edge,
 and READY followed 982.5 ns after it at every corner (transistors, extracted, with the encoder co-simulated).
-RST_N clears the code and READY at once, without a clock edge. The encoder's bench checks these behaviours,
-READY at both ends of CLK's high phase among them (see Encoder).
+RST_N clears the code, READY and the trims at once, without a clock edge. A calibration holds READY low from the
+edge that registers CAL until 2 clocks after the latches' inputs return to the preamplifier, 40 clocks in all when
+CAL rises with EN and 31 when the converter is already awake (see Calibration). The encoder's bench checks these
+behaviours, READY at both ends of CLK's high phase among them (see Encoder).
 
 Electrical characteristics
 --------------------------
@@ -209,8 +216,10 @@ below is met at each corner it names.
      - -8 mV
      - -
 
-The noise figure is estimated from .noise with the latches held in reset, because ngspice has no periodic noise
-analysis. The offset sigma is taken over 30 fixed-seed mismatch samples, each searched to 0.375 mV in the
+The noise figure is the preamplifier's, estimated from .noise with the latches held in reset, because ngspice has
+no periodic noise analysis and its devices are silent in transient. The comparators' own decision noise is not in
+it, nor in the model's input noise; the model carries a latch noise term of its own, which the model bench leaves
+at zero and the encoder's bench sets to test the calibration's votes. The offset sigma is taken over 30 fixed-seed mismatch samples, each searched to 0.375 mV in the
 clocked steady state and checked one bracket width either side at once and five clocks later. The LSB follows
 1/(gm/ID) of the input pair and so grows with absolute temperature under the constant bias current. Every
 simulation of the macro runs with the gear method at reltol 1e-4, and the sleep bench with the trapezoidal rule at
@@ -467,5 +476,8 @@ crossings of the specification's ranges (doc/crossings.rst, ``make crossings-ful
 convert bench met at every one and the offset sigma lay between 0.63 and 1.38 mV. The tail's least source-drain
 voltage there is 0.337 V (ss_cold), the pair's least saturation margin 0.023 V (ff_hot_rhigh) and the largest
 mean LSB 6.33 mV (ff, 1.62 V, 125 C, high resistors). The ramp at fs_hot read bit 2 of the code low over four
-codes in one run and not in an earlier run of the same deck, and the cause is not found. The model bench has not
-run at the crossings.
+codes in one run and not in an earlier run of the same deck. Three reruns of that ramp, two side by side at the
+same commit and one on 4c4c27e, read every code (doc/notes/crossings-code-bit.rst), so its cause is not known,
+and the code path rows now compare every registered code with the latches' decisions at every corner. Those
+crossing runs predate the offset trim. Since the trim, only the latch's block benches (latch_tran and latch_trim)
+have run at the crossings (see Calibration). The model bench has not run at the crossings.

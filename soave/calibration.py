@@ -80,7 +80,12 @@ def simulate(text, name, folder, header, netlist):
     lines = text.splitlines()
     head = [lines[0], f".include {header}", f".include {netlist}", f".include {ROOT / 'benches' / 'fixture.spice'}",
             f".include {ROOT / 'cells' / 'soave.spice'}"]
-    deck.write_text("\n".join(head + lines[1:] + [".end", ""]).replace("$ROOT", str(ROOT)))
+    # ngspice lower-cases the netlist, d_cosim's quoted path too, so the logic is linked in under a lower-case name
+    logic = folder / "soave_logic.vvp"
+    if not logic.exists():
+        logic.symlink_to(ROOT / "build" / "logic" / "soave_logic.vvp")
+    text = "\n".join(head + lines[1:] + [".end", ""]).replace("$ROOT/build/logic/soave_logic.vvp", logic.name)
+    deck.write_text(text.replace("$ROOT", str(ROOT)))
     try:
         return kit.run_deck(deck, 3600)
     except kit.SimulationError as error:

@@ -55,64 +55,31 @@ a loop added later needs its own row.
 
 ## Results
 
-The figures below come from the CI run that `bash .ci/run` made in a fresh clone of commit a10e9d7 on 2026-12-26
-on 8 cores (25 min 22 s for the whole job), in which both configurations ended in SIGNOFF PASS. The macro's rows
-were simulated with the preamplifier from its extracted layout and the ladder, latches and bias block from their
-schematics with estimated wire loads. A row is met where every corner it names meets its limit. The corner
-ff_hot_rhigh (ff, 1.98 V, 125 C, resistors and capacitors high) is the project's own: it is the crossing of the
-specification's ranges where the input pair has least room. doc/datasheet.rst gives each figure with its source.
-A second CI run, of commit f1dcd34, which completed the datasheet, gave the same value in every row in 24 min 29 s.
+The figures below come from the CI run that `bash .ci/run` made in a fresh clone of commit @COMMIT on 2026-12-26
+on 8 cores (@CITIME for the whole job), in which signoff/soave_preamp.toml ended in SIGNOFF PASS and
+signoff/soave.toml in SIGNOFF @VERDICT. The macro's rows were simulated with the preamplifier from its extracted
+layout and the ladder, latches and bias block from their schematics with estimated wire loads. A row is met where
+every corner it names meets its limit. The corner ff_hot_rhigh (ff, 1.98 V, 125 C, resistors and capacitors high)
+is the project's own: it is the crossing of the specification's ranges where the input pair has least room.
+doc/datasheet.rst gives each figure with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_rhigh | Status |
 |---|---|---|---|---|---|---|
-| Converter function (code faults, 128-clock ramp) | 0 | 0 | 0 | 0 | 0 | met |
-| Noise figure from 600 ohm, 100 kHz to 10 MHz | at most 6 dB | 4.08 dB | 3.42 dB | 4.81 dB | 4.51 dB | met |
-| Window-centre offset sigma, 30 mismatch samples | at most 2 mV | 1.01 mV | | | | met |
-| DNL, 256-clock ramp, nominal devices | within ±0.5 LSB | -0.08 to 0.13 | -0.02 to 0.05 | -0.07 to 0.19 | -0.13 to 0.27 | met |
-| Wake-up to the first correct code, from power-down | at most 1000 ns | 480 ns | 580 ns | 480 ns | 480 ns | met |
-| Analog current powered down | at most 2 uA | 0.0009 uA | 0.0005 uA | 0.014 uA | 0.014 uA | met |
-| Active supply current at 10 MS/s | at most 0.6 mA | 0.451 mA | | | | met |
-| Model transition levels against transistors | at most 0.3 LSB | 0.14 LSB | 0.07 LSB | 0.17 LSB | 0.16 LSB | met |
-| Tail source-drain voltage across the window | at least 0.3 V | 0.728 V | 0.337 V | 1.167 V | 1.164 V | met |
-| Encoder bench, failed checks (model and encoder in Icarus) | 0 | 0 of 1672 | | | | met |
-| Encoder reset test, unknown output bits | 0 | 0 of 916 samples | | | | met |
-| Encoder setup slack, slow and fast corners, 5% derate | at least 0 ns | 29.89 ns | | | | met |
-| Encoder hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.159 ns | | | | met |
-| Encoder routing and antenna violations | 0 | 0 | | | | met |
-| Noise figure at tt (stretch) | at most 4.5 dB | 4.08 dB | | | | met |
-| Mean LSB (stretch) | 3.5 to 6.5 mV | 5.30 mV | 4.45 mV | 5.86 mV | 6.29 mV | met |
-| Window-centre offset sigma at ff_hot, 30 samples (project row) | at most 2 mV | | | 1.36 mV | | met |
-| Input pair saturation margin at the outer thresholds (project row) | at least 0 V | 0.448 V | 0.684 V | 0.159 V | 0.023 V | met |
-| Offset search repeats outside its bracket (project row) | 1 in every sample | 1 | | 1 | | met |
+@TABLE
 
-The encoder's rows take no analog corner: its bench and reset test run once in Icarus, and its flow times its own
+@CALTABLE
+
+The logic's rows take no analog corner: its bench and reset test run once in Icarus, and its flow times its own
 Liberty corners (ss_n40C_1v60 and ff_n40C_1v95, see the datasheet for why). The drawn preamplifier has a
 configuration of its own, signoff/soave_preamp.toml, which passed in the same CI job: zero DRC errors in Magic and
-in the kit's KLayout deck, LVS matched, capacitance extracted (54 587 um2), and a noise figure of 4.08 dB at tt,
-3.43 dB at ss_cold and 4.82 dB at ff_hot for the extracted core alone, loaded by the latch row in reset.
+in the kit's KLayout deck, LVS matched, capacitance extracted (54 587 um2), and its noise figure judged on the
+extracted core alone, loaded by the latch row in reset.
 
-Four planted faults were caught in that run. The pair's well tie left out fails LVS of the drawn core. The IBIAS
-series switch with its gate on VDDA fails sleep_current (10.1 uA at ff_hot). Both bias mirror halves at W 1 um
-instead of 10 um fail noise_figure at every corner (13.0 to 15.5 dB); on a patched copy the model bench's block
-runs at tt gave the model a gain of 0.79 instead of 7.91 and an input noise of 48.7 uV instead of 12.4 uV, and the
-bench then stopped with its bisection at an end. The thermometer padded with the wrong end bits fails the encoder
-bench (136 failures).
+@FAULTS
 
-The real-number model (model/soave_model.sv) takes its gain, compression, tap differences, threshold scale,
-noise and wake-up from block runs of the same corner in the model bench, which then compares it with a transistor
-ramp of its own. Its noise is an estimate from .noise, a seeded Gaussian sequence sized from the integrated
-density, because ngspice's devices are silent in transient. On the model, outside CI, the INL by code density
-over 32768 clocks lies within -0.12 and +0.15 LSB at tt, ss_cold and ff_hot and reaches +0.41 LSB at
-ff_hot_rhigh (make model-linearity, doc/model_linearity.rst). With each latch's offset drawn from its 30-sample
-transistor sigma, only 7.1% of 1000 draws at tt and 0.5% at ff_hot keep every DNL within ±0.5 LSB with no missing
-code (make model-yield, doc/model_yield.rst). The specification judges DNL on nominal devices, and that row is
-met, but the yield is far from what a product needs: it stands open in signoff/pending.
+@MODEL
 
-Figures printed beside the rows and not judged: nf_outer_db 9.69 dB at tt (9.63, 9.76 and 9.73 dB at ss_cold,
-ff_hot and ff_hot_rhigh), ready_ns 982.5 ns at every corner with EN 80 ns before a rising edge (READY follows EN by
-950 to 1000 ns over EN's phase), the ladder midpoint less the output common mode, 1 mV at tt (7, -4 and -5 mV),
-the sinks' margin over their saturation voltage at the outer thresholds, 8 mV at tt (53, -48 and -8 mV), and the
-encoder's power after the flow, 22.5 uW at the larger of its two corners.
+@NOTJUDGED
 
 Every simulation of the macro runs with the gear method at reltol 1e-4, because at the default trapezoidal rule
 and reltol of 1e-3 the middle latch changed its decision from clock to clock at a fixed input. Convergence runs
@@ -123,15 +90,16 @@ clocks of settling, so it reads decisions with the ladder in its clocked steady 
 bracket width either side of its result at once and five clocks later. The crosswise middle latch brought the
 offset sigma at ff_hot from 2.08 to 1.36 mV (doc/notes/centre-offset-hot.rst).
 
-Every block's shortest bench, the convert, headroom and ramp benches and the 30-sample offset run have run at the
-eleven crossings of the supply, temperature, process and resistor ranges (doc/crossings.rst, make crossings-full,
-69 min on 8 cores). The convert bench met at every crossing, and the offset sigma stayed between 0.63 and 1.38 mV.
-The thinnest margins there are the tail's 0.337 V at ss_cold against 0.3 V, the pair's 0.023 V at ff_hot_rhigh
-against 0 V, and a mean LSB of 6.33 mV at ff, 1.62 V, 125 C with high resistors against the stretch limit of
-6.5 mV. The ramp at fs_hot read the code's bit 2 low over four codes (DNL 1.39 LSB) although the same deck had
-read every code in an earlier run, and the block bench's own margin for the preamplifier's output common mode is
-missed at five crossings. Both stand in signoff/pending with the mismatch yield. The model bench has not run at the
-crossings.
+Before the offset trim, every block's shortest bench, the convert, headroom and ramp benches and the 30-sample
+offset run ran at the eleven crossings of the supply, temperature, process and resistor ranges (doc/crossings.rst,
+make crossings-full, commit e0ff577). The convert bench met at every crossing, and the offset sigma stayed between
+0.63 and 1.38 mV. The thinnest margins there are the tail's 0.337 V at ss_cold against 0.3 V, the pair's 0.023 V
+at ff_hot_rhigh against 0 V, and a mean LSB of 6.33 mV at ff, 1.62 V, 125 C with high resistors against the
+stretch limit of 6.5 mV. The block bench's own margin for the preamplifier's output common mode is missed at five
+crossings and stands in signoff/pending. The ramp at fs_hot once read the code's bit 2 low over four codes; three
+reruns did not reproduce it (doc/notes/crossings-code-bit.rst), and the code path rows now guard every registered
+code. Since the trim only the latch's block benches have run at the crossings (see the datasheet's Calibration
+section), and the model bench has not run at the crossings.
 
 ## Ports
 
@@ -155,14 +123,14 @@ crossings.
 |---|---|
 | cells/ | one SPICE subcircuit for each block, with the reason for each size beside its devices (soave_preamp, soave_ladder, soave_latch, soave_bias), and cells/soave.spice, the top netlist typed out by scripts/make_top.py |
 | layout/ | the Magic script that draws the preamplifier core from the kit's device generators |
-| rtl/ | the encoder in SystemVerilog; sim/ packs its ports into the two vectors that d_cosim takes |
-| model/ | the real-number model of the analog part, its ramp testbench, and the encoder's self-checking bench and reset test |
-| flow/ | the encoder's configuration, constraints and hooks for the kit's stock OpenROAD flow |
-| benches/ | ngspice testbenches for signoff, one for each figure; benches/blocks/ holds the blocks' own short benches, benches/model/ the model bench's block runs |
-| soave/ | measurement code: the noise integrator, the code reader, the DNL extractor, the model bench and code density, and the kit runner for block benches |
+| rtl/ | the logic in SystemVerilog: the encoder, the calibration and soave_logic, which joins them and decodes the trim lines; sim/ packs its ports into the vectors that d_cosim takes |
+| model/ | the real-number model of the analog part with its trims, its ramp testbench, and the logic's self-checking bench and reset test |
+| flow/ | the logic's configuration, constraints and hooks for the kit's stock OpenROAD flow |
+| benches/ | ngspice testbenches for signoff, one for each figure; benches/blocks/ holds the blocks' own short benches, benches/model/ the model bench's block runs, benches/calibration/ the calibration bench's decks |
+| soave/ | measurement code: the noise integrator, the code reader and code path check, the DNL extractor, the model bench and code density, the calibration bench, the reader of mismatch runs, the net names the top netlist shares, and the kit runner for block benches |
 | signoff/ | the two signoff configurations (soave, the macro, and soave_preamp, the drawn core), the locked limits and the pending list |
-| scripts/ | the top netlist's generator, the noise sweep, the corner crossings, the encoder's bench and flow runners, the model's linearity and yield runs, and the datasheet and layout plots |
-| doc/ | the datasheet, the design review, the corner crossings, the noise sweep of the input pair, the model's linearity and yield, and the notes on design failures |
+| scripts/ | the top netlist's generator, the noise sweep, the corner crossings, the logic's bench and flow runners, the model's linearity and yield runs, the calibration's mismatch and ramp runs, and the datasheet and layout plots |
+| doc/ | the datasheet, the design review, the corner crossings, the noise sweep of the input pair, the model's linearity and yield, the calibration's mismatch run, and the notes on design failures |
 | tests/ | unit tests of the measurement code, their inputs (tests/cases) and the planted faults (tests/faults) |
 
 ## Use
