@@ -5,8 +5,12 @@ SOAVE is a 4-bit windowed flash ADC for the digital voltage loop of a buck contr
 10 MS/s as a signed code from -8 to +7 with a 5 mV LSB, centred on the 0.6 V reference. The macro is built in
 SKY130 on 1.8 V devices, with a synthesised encoder on the chip's digital supply.
 
-Unless a line names another run, every figure on this page comes from the CI run of commit a10e9d7, made by
-``bash .ci/run`` in a fresh clone on 2026-12-26 on 8 cores (25 min 22 s, SIGNOFF PASS for both configurations).
+Unless a line names another run, every figure on this page comes from the CI run of commit e8ee7a9, made by
+``bash .ci/run`` in a fresh clone on 2026-12-26 on 8 cores (about 85 min). signoff/soave_preamp.toml ended in
+SIGNOFF PASS there. signoff/soave.toml ended in SIGNOFF FAIL, because its calibration bench could not open the
+logic's program under that clone's path (ngspice lower-cased d_cosim's quoted path, doc/notes/cosim-path-case.rst); every
+other row ran and met its limit or stands in signoff/pending. The calibrated figures come from the mended bench, as
+the Calibration section says.
 Each figure says where it comes from:
 
 - transistors, extracted: the preamplifier core simulated from its extracted layout, with the ladder, latches and
@@ -97,8 +101,8 @@ Electrical characteristics
 --------------------------
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff,
-1.98 V, 125 C, low) and ff_hot_rhigh (ff, 1.98 V, 125 C, high), where the input pair has least room. Every row
-below is met at each corner it names.
+1.98 V, 125 C, low) and ff_hot_rhigh (ff, 1.98 V, 125 C, high), where the input pair has least room. Every judged
+row below is met at each corner it names. The kick rows are stretch rows, printed and not judged yet.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +114,7 @@ below is met at each corner it names.
      - ff_hot
      - ff_hot_rhigh
      - Limit
-   * - Code faults over a 128-clock ramp (missing codes, reversals, wrong end codes)
+   * - Code faults over a 128-clock ramp after calibration (missing codes, reversals, wrong end codes)
      - transistors, extracted
      - 0
      - 0
@@ -119,9 +123,9 @@ below is met at each corner it names.
      - 0
    * - Noise figure from 600 ohm, 100 kHz to 10 MHz, middle comparator
      - transistors, extracted
-     - 4.08 dB
+     - 4.07 dB
      - 3.42 dB
-     - 4.81 dB
+     - 4.80 dB
      - 4.51 dB
      - 6 dB (4.5 dB stretch at tt)
    * - Noise figure of the extracted core alone
@@ -133,38 +137,45 @@ below is met at each corner it names.
      - 6 dB
    * - Noise figure at the outer comparators (not judged)
      - transistors, extracted
-     - 9.69 dB
+     - 9.68 dB
      - 9.63 dB
      - 9.76 dB
      - 9.73 dB
      - -
-   * - Window-centre offset sigma, 30 mismatch samples
+   * - Window-centre offset sigma before trim, 30 mismatch samples
      - transistors, extracted
-     - 1.01 mV
+     - 0.74 mV
      - -
-     - 1.36 mV
+     - -
+     - -
+     - 2 mV
+   * - Window-centre offset sigma before trim at ff_hot, 30 mismatch samples
+     - transistors, extracted
+     - -
+     - -
+     - 1.14 mV
      - -
      - 2 mV
    * - DNL on a 256-clock ramp, nominal devices
      - transistors, extracted
      - -0.08 to 0.13 LSB
      - -0.02 to 0.05 LSB
-     - -0.07 to 0.19 LSB
-     - -0.13 to 0.27 LSB
+     - -0.07 to 0.18 LSB
+     - -0.14 to 0.33 LSB
      - ±0.5 LSB
    * - Mean LSB
      - transistors, extracted
      - 5.30 mV
      - 4.45 mV
-     - 5.86 mV
-     - 6.29 mV
+     - 5.90 mV
+     - 6.36 mV
      - 3.5 to 6.5 mV (stretch)
    * - Model transition levels against a transistor ramp, largest difference
      - model and transistors, extracted
-     - 0.14 LSB
+     - 0.07 LSB
      - 0.07 LSB
      - 0.17 LSB
-     - 0.16 LSB
+     - 0.23 LSB
      - 0.3 LSB
    * - Wake-up from power-down to the first correct code at -2.5 mV
      - transistors, extracted
@@ -175,17 +186,17 @@ below is met at each corner it names.
      - 1 us
    * - VDDA current, converting at -2.5 mV
      - transistors, extracted
-     - 0.451 mA
+     - 0.475 mA
      - -
      - -
      - -
      - 0.6 mA at tt
    * - VDDA current, powered down, CLK running
      - transistors, extracted
+     - 0.0010 uA
      - 0.0009 uA
-     - 0.0005 uA
-     - 0.014 uA
-     - 0.014 uA
+     - 0.0221 uA
+     - 0.0221 uA
      - 2 uA
    * - Tail source-drain voltage across the window
      - transistors, extracted
@@ -201,12 +212,62 @@ below is met at each corner it names.
      - 0.159 V
      - 0.023 V
      - 0 V
+   * - Registered codes unlike the latches' decoded decisions, convert, ramp and wake benches
+     - transistors, extracted, logic co-simulated
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - First code after READY at +33.5 mV against the settled code
+     - transistors, extracted, logic co-simulated
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Calibration time from CAL, rising with EN, to READY
+     - transistors, extracted, logic co-simulated
+     - 3.98 us
+     - 3.98 us
+     - 3.98 us
+     - 3.98 us
+     - 20 us
+   * - Largest trim after calibration, nominal devices
+     - transistors, extracted, logic co-simulated
+     - 0 units
+     - 0 units
+     - 0 units
+     - 0 units
+     - 30 units
+   * - Kick at VIN behind 600 ohm, peak to peak (not judged)
+     - transistors, extracted
+     - 25.2 mV
+     - 11.6 mV
+     - 41.3 mV
+     - 34.7 mV
+     - 5 mV (stretch)
+   * - Kick at VREF behind 10 ohm, peak to peak (not judged)
+     - transistors, extracted
+     - 6.3 mV
+     - 2.8 mV
+     - 10.9 mV
+     - 9.5 mV
+     - 5 mV (stretch)
+
+   * - VDDA current while the convert bench calibrates, and while it converts after (not judged)
+     - transistors, extracted
+     - 0.478, 0.475 mA
+     - 0.436, 0.432 mA
+     - 0.525, 0.523 mA
+     - 0.521, 0.518 mA
+     - -
    * - Ladder midpoint less the preamplifier's output common mode (not judged)
      - transistors, extracted
-     - 1 mV
-     - 7 mV
-     - -4 mV
-     - -5 mV
+     - 1.2 mV
+     - 7.4 mV
+     - -3.7 mV
+     - -4.8 mV
      - -
    * - Low-side sink margin over its saturation voltage at the outer thresholds (not judged)
      - transistors, extracted
@@ -317,25 +378,25 @@ from the thermometer. The offsets are zero in these runs.
      - 0.723, 0.695
      - 0.843, 0.625
    * - Threshold scale
-     - 1.089
+     - 1.088
      - 1.008
-     - 1.102
-     - 1.066
+     - 1.114
+     - 1.072
    * - Input-referred noise, 100 kHz to 10 MHz (uV rms)
      - 12.4
      - 9.6
      - 16.3
      - 15.4
    * - Wake delay and time constant (ns)
-     - 326, 13
-     - 367, 89
-     - 274, 7
-     - 245, 102
+     - 328, 14
+     - 370, 89
+     - 277, 7
+     - 248, 102
    * - Largest transition difference against transistors (LSB)
-     - 0.14
+     - 0.07
      - 0.07
      - 0.17
-     - 0.16
+     - 0.23
 
 Linearity by code density
 -------------------------
@@ -406,11 +467,15 @@ The encoder applies three-input majority bubble correction to the thermometer, c
 registers the two's complement code. Its self-checking bench (model/soave_encoder_bench.sv) runs it with the model
 in Icarus and checks every code against the one that the model's thresholds predict over -80 to +80 mV, every
 correctable single bubble, saturated codes beyond the window, READY with EN rising at both ends of CLK's high
-phase and falling with EN, and asynchronous reset at seven phases of the clock: 0 failures in 1672 checks. The
-reset test holds RST_N low with unknown, floating and random inputs: 0 unknown output bits in 916 samples.
+phase and falling with EN, asynchronous reset at seven phases of the clock, and the calibration on four draws of
+comparator offsets with the latch noise on (trims within one step of their best, READY's exact edge, the
+calibration time, EN low holding or clearing the trims, RST_N, codes after it): 0 failures in 3884 checks. The
+reset test holds RST_N low with unknown, floating and random inputs: 0 unknown output bits, trims and trim lines
+among them, in 916 samples.
 
-After the stock OpenROAD flow on sky130hd (``make flow``, scripts/flow.py, flow), the encoder has 102 cells and
-800 um2 of cell area after synthesis, 9 of them registers.
+After the stock OpenROAD flow on sky130hd (``make flow``, scripts/flow.py, flow), the logic (encoder and
+calibration, soave_logic) has 2308 cells and 15 029 um2 of cell area after synthesis, 174 of them registers
+(figures of the flow run that the calibration's search was last changed with).
 
 .. list-table::
    :header-rows: 1
@@ -419,17 +484,22 @@ After the stock OpenROAD flow on sky130hd (``make flow``, scripts/flow.py, flow)
      - Value
      - Limit
    * - Setup slack, worst of the two corners, 5% derate
-     - 29.89 ns
+     - 7.25 ns
      - 0 ns
    * - Hold slack, worst of the two corners, 5% derate
-     - 0.159 ns
+     - 0.192 ns
      - 0 ns
    * - Routing and antenna violations
      - 0
      - 0
    * - Power at 10 MHz, the flow's default activity, larger corner
-     - 22.5 uW
+     - 556 uW
      - -
+
+The worst setup path runs from a trim register to a trim line, whose output budget leaves it the first 10 ns of the
+period. The power is the flow's estimate at its default switching activity, which toggles the trim registers and
+the search's counters that hold still once a calibration has ended, so it overstates the logic's current while it
+converts.
 
 The flow times two Liberty corners of the kit, ss_n40C_1v60 for setup and ff_n40C_1v95 for hold. At 1.60 V the
 kit has slow views only at -40 C and 100 C, and the cold one is the slower on most arcs, so it bounds the slow end

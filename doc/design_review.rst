@@ -254,7 +254,7 @@ The real-number model, its block runs and the mismatch draws on it added these c
      - wake bench; datasheet wake-up curve
 
 The review of the specification as built (run of 4c4c27e) gave K1 to K5, and the calibration that K1 asked for
-added T1 to T5.
+added T1 to T6.
 
 .. list-table::
    :header-rows: 1
@@ -335,3 +335,9 @@ added T1 to T5.
      - minor
      - The step moved to 975 ns, 175 ns before the decision that READY's edge registers.
      - row wake_outer at ss_cold
+   * - T6
+     - In a CI clone whose path held a capital letter every calibration sample failed, because ngspice
+       lower-cased d_cosim's quoted path to the logic's program.
+     - serious
+     - The bench links the program into each run folder under a lower-case name (doc/notes/cosim-path-case.rst).
+     - calibration bench in a clone with capitals in its path

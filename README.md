@@ -55,7 +55,7 @@ a loop added later needs its own row.
 
 ## Results
 
-The figures below come from the CI run that `bash .ci/run` made in a fresh clone of commit @COMMIT on 2026-12-26
+The figures below come from the CI run that `bash .ci/run` made in a fresh clone of commit e8ee7a9 on 2026-12-26
 on 8 cores (@CITIME for the whole job), in which signoff/soave_preamp.toml ended in SIGNOFF PASS and
 signoff/soave.toml in SIGNOFF @VERDICT. The macro's rows were simulated with the preamplifier from its extracted
 layout and the ladder, latches and bias block from their schematics with estimated wire loads. A row is met where
@@ -65,7 +65,31 @@ doc/datasheet.rst gives each figure with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_rhigh | Status |
 |---|---|---|---|---|---|---|
-@TABLE
+| Converter function (code faults, 128-clock ramp after calibration) | 0 | 0 | 0 | 0 | 0 | met |
+| Noise figure from 600 ohm, 100 kHz to 10 MHz | at most 6 dB | 4.07 dB | 3.42 dB | 4.80 dB | 4.51 dB | met |
+| Window-centre offset sigma before trim, 30 mismatch samples | at most 2 mV | 0.74 mV | | | | met |
+| DNL, 256-clock ramp, nominal devices | within ±0.5 LSB | -0.08 to 0.13 | -0.02 to 0.05 | -0.07 to 0.18 | -0.14 to 0.33 | met |
+| Wake-up to the first correct code, from power-down | at most 1000 ns | 480 ns | 580 ns | 480 ns | 480 ns | met |
+| Analog current powered down | at most 2 uA | 0.0010 uA | 0.0009 uA | 0.022 uA | 0.022 uA | met |
+| Active supply current at 10 MS/s | at most 0.6 mA | 0.475 mA | | | | met |
+| Model transition levels against transistors | at most 0.3 LSB | 0.07 LSB | 0.07 LSB | 0.17 LSB | 0.23 LSB | met |
+| Tail source-drain voltage across the window | at least 0.3 V | 0.728 V | 0.337 V | 1.167 V | 1.164 V | met |
+| Logic bench, failed checks (model and logic in Icarus) | 0 | 0 of 3884 | | | | met |
+| Logic reset test, unknown output bits | 0 | 0 of 916 samples | | | | met |
+| Logic setup slack, slow and fast corners, 5% derate | at least 0 ns | 7.25 ns | | | | met |
+| Logic hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.192 ns | | | | met |
+| Logic routing and antenna violations | 0 | 0 | | | | met |
+| Noise figure at tt (stretch) | at most 4.5 dB | 4.07 dB | | | | met |
+| Mean LSB (stretch) | 3.5 to 6.5 mV | 5.30 mV | 4.45 mV | 5.90 mV | 6.36 mV | met |
+| Window-centre offset sigma before trim at ff_hot, 30 samples (project row) | at most 2 mV | | | 1.14 mV | | met |
+| Input pair saturation margin at the outer thresholds (project row) | at least 0 V | 0.448 V | 0.684 V | 0.159 V | 0.023 V | met |
+| Offset search repeats outside its bracket (project row) | 1 in every sample | 1 | | 1 | | met |
+| Registered codes unlike the latches' decoded decisions, convert, ramp and wake benches (project rows) | 0 | 0 | 0 | 0 | 0 | met |
+| First code after READY at +33.5 mV unlike the settled code (project row) | 0 | 0 | 0 | 0 | 0 | met |
+| Calibration time, CAL with EN to READY (project row) | at most 20 us | 3.98 us | 3.98 us | 3.98 us | 3.98 us | met |
+| Largest trim after calibration, nominal devices (project row) | at most 30 units | 0 | 0 | 0 | 0 | met |
+| Kick at VIN behind 600 ohm, peak to peak (stretch, project row) | at most 5 mV | 25.2 mV | 11.6 mV | 41.3 mV | 34.7 mV | missed, not judged yet |
+| Kick at VREF behind 10 ohm, peak to peak (stretch, project row) | at most 5 mV | 6.3 mV | 2.8 mV | 10.9 mV | 9.5 mV | missed, not judged yet |
 
 @CALTABLE
 
@@ -75,11 +99,28 @@ configuration of its own, signoff/soave_preamp.toml, which passed in the same CI
 in the kit's KLayout deck, LVS matched, capacitance extracted (54 587 um2), and its noise figure judged on the
 extracted core alone, loaded by the latch row in reset.
 
-@FAULTS
+Five planted faults were caught in that run. The pair's well tie left out fails LVS of the drawn core. The IBIAS
+series switch with its gate on VDDA fails sleep_current (10.1 uA at ff_hot). Both bias mirror halves at W 1 um
+instead of 10 um fail noise_figure at every corner (13.0 to 15.5 dB). The thermometer padded with the wrong end
+bits fails the logic bench (308 failures), and so does the calibration's search with its kept and cleared branches
+swapped (307 failures, every trim far from its best).
 
-@MODEL
+The real-number model (model/soave_model.sv) takes its gain, compression, tap differences, threshold scale,
+noise and wake-up from block runs of the same corner in the model bench, which then compares it with a transistor
+ramp of its own. It also carries each latch's trim, the calibration mode and a latch noise term, which the model
+bench leaves at zero. Its noise is an estimate from .noise, a seeded Gaussian sequence sized from the integrated
+density, because ngspice's devices are silent in transient. The INL by code density (make model-linearity,
+doc/model_linearity.rst) and the uncalibrated mismatch yield (make model-yield, 7.1% at tt and 0.5% at ff_hot)
+were made before the trim and have not run again. @YIELD
 
-@NOTJUDGED
+Figures printed beside the rows and not judged: nf_outer_db 9.68 dB at tt (9.63, 9.76 and 9.73 dB at ss_cold,
+ff_hot and ff_hot_rhigh), ready_ns 982.5 ns at every corner with EN 80 ns before a rising edge (READY follows EN by
+950 to 1000 ns over EN's phase), the ladder midpoint less the output common mode, 1.2 mV at tt (7.4, -3.7 and
+-4.8 mV), the sinks' margin over their saturation voltage at the outer thresholds, 8 mV at tt (53, -48 and -8 mV),
+VDDA's current while the convert bench calibrates and while it converts after it, 0.478 and 0.475 mA at tt (0.436
+and 0.432, 0.525 and 0.523, 0.521 and 0.518 mA), and the logic's power after the flow, 556 uW at the larger of its
+two corners at the flow's default switching activity, which toggles the trim registers that hold still after a
+calibration.
 
 Every simulation of the macro runs with the gear method at reltol 1e-4, because at the default trapezoidal rule
 and reltol of 1e-3 the middle latch changed its decision from clock to clock at a fixed input. Convergence runs
