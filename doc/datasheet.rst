@@ -341,6 +341,66 @@ comparator's offset drawn at 15 mV sigma at the latch, trim steps of 2.5 mV with
 at 0.3 step rms, every trim of 40 further seed pairs ended within one step of the best trim (0 of 2400 more than a
 step away).
 
+On transistors the calibration bench (soave/calibration.py, benches/calibration/) simulates the bias block, the
+preamplifier, the ladder and the 15 latches with the logic co-simulated. Each latch's signal pair is driven by a
+source of its own at the preamplifier's output common mode through its share of the output node, so that after
+the calibration all 15 thresholds are bisected at once, to 0.1 mV at the latch, and referred to VIN by the
+preamplifier's transfer of the same mismatch draw. The search runs in one deck, and a second deck starts again with
+the trims that it left, as a later EN does, because ngspice crashed on a stopped transient that holds d_cosim
+(doc/notes/cosim-stop.rst). Its rows run 10 mismatch samples at tt and ff_hot in CI, and ``make
+calibration-mismatch`` runs 30. In the CI run named at the top this bench failed on its clone's path
+(doc/notes/cosim-path-case.rst). The mended bench ran with ``signoff sim signoff/soave.toml calibration --corner
+tt,ff_hot --samples 10`` in a fresh clone of commit a6ec143; all 10 samples at tt and the first 6 at ff_hot had
+ended when this page was written, and the 30-sample run has not run whole (it was stopped after 8 samples at tt
+for machine time, with the same figures as these for those samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 10 samples
+     - ff_hot, 6 samples
+     - Limit
+   * - Threshold sigma after calibration, least to largest comparator
+     - 0.36 to 0.97 mV
+     - 0.28 to 0.86 mV
+     - 0.5 mV each (pending)
+   * - Comparators over 0.5 mV
+     - 11 of 15
+     - 11 of 15
+     - -
+   * - Window-centre offset sigma after calibration
+     - 0.39 mV
+     - 0.33 mV
+     - 0.5 mV
+   * - DNL between the calibrated thresholds, every sample
+     - -0.31 to 0.35 LSB
+     - -0.35 to 0.41 LSB
+     - ±0.5 LSB
+   * - Largest trim, bisections at a bracket end
+     - 7 units, 0
+     - 10 units, 0
+     - 30 units, 0
+   * - Calibration time, CAL with EN to READY
+     - 3.98 us
+     - 3.98 us
+     - 20 us
+
+The DNL between the calibrated thresholds stays within ±0.41 LSB in every sample, where the uncalibrated model
+draws kept it within ±0.5 LSB in only 7.1% (tt) and 0.5% (ff_hot) of converters. The thresholds themselves miss
+the 0.5 mV sigma at most comparators, and most at the outer ones. A straight line fitted to each tt sample's 15
+thresholds moved by up to 0.5 mV at the centre and by up to 0.09 mV a comparator in slope: the preamplifier's own
+offset moves every threshold alike, and the ladder's current against the preamplifier's mirror diode scales them
+all, a gain error that no comparator's trim can see. About the line each latch kept about 0.4 mV sigma, from its
+one-sided step (the search stops within a step on one side of its toggle point) and from the common mode and kick,
+which differ between the calibration, with both pairs on the taps, and conversion. The rows stand in
+signoff/pending. A larger ladder source and diode for the gain, and a finer trim for the latch, are the next
+attempts.
+
+Drift (calibrated at 27 C and 1.8 V, thresholds found again at the corner, ``make calibration-drift``), the
+256-clock ramp after calibration over mismatch samples (``make calibrated-ramps``) and the model's yield with the
+calibrated residuals (``make model-yield-calibrated``) are built and have not run yet.
+
 Real-number model
 -----------------
 

@@ -56,8 +56,8 @@ a loop added later needs its own row.
 ## Results
 
 The figures below come from the CI run that `bash .ci/run` made in a fresh clone of commit e8ee7a9 on 2026-12-26
-on 8 cores (@CITIME for the whole job), in which signoff/soave_preamp.toml ended in SIGNOFF PASS and
-signoff/soave.toml in SIGNOFF @VERDICT. The macro's rows were simulated with the preamplifier from its extracted
+on 8 cores (about 85 min for the whole job), in which signoff/soave_preamp.toml ended in SIGNOFF PASS and
+signoff/soave.toml in SIGNOFF FAIL, on the calibrated rows alone (below). The macro's rows were simulated with the preamplifier from its extracted
 layout and the ladder, latches and bias block from their schematics with estimated wire loads. A row is met where
 every corner it names meets its limit. The corner ff_hot_rhigh (ff, 1.98 V, 125 C, resistors and capacitors high)
 is the project's own: it is the crossing of the specification's ranges where the input pair has least room.
@@ -91,7 +91,16 @@ doc/datasheet.rst gives each figure with its source.
 | Kick at VIN behind 600 ohm, peak to peak (stretch, project row) | at most 5 mV | 25.2 mV | 11.6 mV | 41.3 mV | 34.7 mV | missed, not judged yet |
 | Kick at VREF behind 10 ohm, peak to peak (stretch, project row) | at most 5 mV | 6.3 mV | 2.8 mV | 10.9 mV | 9.5 mV | missed, not judged yet |
 
-@CALTABLE
+The calibration bench could not open the logic's program under that clone's path, so signoff/soave.toml ended in
+SIGNOFF FAIL on the calibrated rows alone (doc/notes/cosim-path-case.rst). The mended bench ran with `signoff sim
+signoff/soave.toml calibration --corner tt,ff_hot --samples 10` in a fresh clone of commit a6ec143. With all 10
+samples at tt and the first 6 at ff_hot ended, the DNL between the calibrated thresholds stayed within -0.31 to
+0.35 LSB at tt and -0.35 to 0.41 LSB at ff_hot in every sample, the window-centre offset sigma after calibration
+was 0.39 and 0.33 mV against 0.5 mV, no trim of a nominal or mismatched latch reached its end, and no bisection
+ended at a bracket end. Each comparator's threshold sigma after calibration, 0.36 to 0.97 mV at tt and 0.28 to
+0.86 mV at ff_hot, misses the 0.5 mV of its row at 11 comparators of 15: the preamplifier's offset and the ladder's
+gain against the preamplifier's mirror move all thresholds, and each latch keeps about 0.4 mV about that line. Those
+rows stand in signoff/pending (see the datasheet's Calibration section).
 
 The logic's rows take no analog corner: its bench and reset test run once in Icarus, and its flow times its own
 Liberty corners (ss_n40C_1v60 and ff_n40C_1v95, see the datasheet for why). The drawn preamplifier has a
@@ -111,7 +120,7 @@ ramp of its own. It also carries each latch's trim, the calibration mode and a l
 bench leaves at zero. Its noise is an estimate from .noise, a seeded Gaussian sequence sized from the integrated
 density, because ngspice's devices are silent in transient. The INL by code density (make model-linearity,
 doc/model_linearity.rst) and the uncalibrated mismatch yield (make model-yield, 7.1% at tt and 0.5% at ff_hot)
-were made before the trim and have not run again. @YIELD
+were made before the trim and have not run again. The model's yield with the calibrated residuals (make model-yield-calibrated) has not run yet.
 
 Figures printed beside the rows and not judged: nf_outer_db 9.68 dB at tt (9.63, 9.76 and 9.73 dB at ss_cold,
 ff_hot and ff_hot_rhigh), ready_ns 982.5 ns at every corner with EN 80 ns before a rising edge (READY follows EN by
