@@ -350,8 +350,7 @@ the trims that it left, as a later EN does, because ngspice crashed on a stopped
 (doc/notes/cosim-stop.rst). Its rows run 10 mismatch samples at tt and ff_hot in CI, and ``make
 calibration-mismatch`` runs 30. In the CI run named at the top this bench failed on its clone's path
 (doc/notes/cosim-path-case.rst). The mended bench ran with ``signoff sim signoff/soave.toml calibration --corner
-tt,ff_hot --samples 10`` in a fresh clone of commit a6ec143; all 10 samples at tt and the first 6 at ff_hot had
-ended when this page was written, and the 30-sample run has not run whole (it was stopped after 8 samples at tt
+tt,ff_hot --samples 10`` in a fresh clone of commit a6ec143, and the 30-sample run has not run whole (it was stopped after 8 samples at tt
 for machine time, with the same figures as these for those samples).
 
 .. list-table::
@@ -359,27 +358,27 @@ for machine time, with the same figures as these for those samples).
 
    * - Figure
      - tt, 10 samples
-     - ff_hot, 6 samples
+     - ff_hot, 10 samples
      - Limit
    * - Threshold sigma after calibration, least to largest comparator
      - 0.36 to 0.97 mV
-     - 0.28 to 0.86 mV
+     - 0.32 to 0.85 mV
      - 0.5 mV each (pending)
    * - Comparators over 0.5 mV
      - 11 of 15
-     - 11 of 15
+     - 14 of 15
      - -
    * - Window-centre offset sigma after calibration
      - 0.39 mV
-     - 0.33 mV
-     - 0.5 mV
+     - 0.56 mV
+     - 0.5 mV (pending at ff_hot)
    * - DNL between the calibrated thresholds, every sample
      - -0.31 to 0.35 LSB
      - -0.35 to 0.41 LSB
      - ±0.5 LSB
    * - Largest trim, bisections at a bracket end
      - 7 units, 0
-     - 10 units, 0
+     - 16 units, 0
      - 30 units, 0
    * - Calibration time, CAL with EN to READY
      - 3.98 us
@@ -388,7 +387,7 @@ for machine time, with the same figures as these for those samples).
 
 The DNL between the calibrated thresholds stays within ±0.41 LSB in every sample, where the uncalibrated model
 draws kept it within ±0.5 LSB in only 7.1% (tt) and 0.5% (ff_hot) of converters. The thresholds themselves miss
-the 0.5 mV sigma at most comparators, and most at the outer ones. A straight line fitted to each tt sample's 15
+the 0.5 mV sigma at most comparators, and the window centre misses it at ff_hot. A straight line fitted to each tt sample's 15
 thresholds moved by up to 0.5 mV at the centre and by up to 0.09 mV a comparator in slope: the preamplifier's own
 offset moves every threshold alike, and the ladder's current against the preamplifier's mirror diode scales them
 all, a gain error that no comparator's trim can see. About the line each latch kept about 0.4 mV sigma, from its

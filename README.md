@@ -93,12 +93,12 @@ doc/datasheet.rst gives each figure with its source.
 
 The calibration bench could not open the logic's program under that clone's path, so signoff/soave.toml ended in
 SIGNOFF FAIL on the calibrated rows alone (doc/notes/cosim-path-case.rst). The mended bench ran with `signoff sim
-signoff/soave.toml calibration --corner tt,ff_hot --samples 10` in a fresh clone of commit a6ec143. With all 10
-samples at tt and the first 6 at ff_hot ended, the DNL between the calibrated thresholds stayed within -0.31 to
+signoff/soave.toml calibration --corner tt,ff_hot --samples 10` in a fresh clone of commit a6ec143. Over its 10
+samples at each corner the DNL between the calibrated thresholds stayed within -0.31 to
 0.35 LSB at tt and -0.35 to 0.41 LSB at ff_hot in every sample, the window-centre offset sigma after calibration
-was 0.39 and 0.33 mV against 0.5 mV, no trim of a nominal or mismatched latch reached its end, and no bisection
-ended at a bracket end. Each comparator's threshold sigma after calibration, 0.36 to 0.97 mV at tt and 0.28 to
-0.86 mV at ff_hot, misses the 0.5 mV of its row at 11 comparators of 15: the preamplifier's offset and the ladder's
+was 0.39 mV at tt and 0.56 mV at ff_hot against 0.5 mV, no trim of a nominal or mismatched latch reached its end, and no bisection
+ended at a bracket end. Each comparator's threshold sigma after calibration, 0.36 to 0.97 mV at tt and 0.32 to
+0.85 mV at ff_hot, misses the 0.5 mV of its row at 11 comparators of 15 at tt and 14 at ff_hot: the preamplifier's offset and the ladder's
 gain against the preamplifier's mirror move all thresholds, and each latch keeps about 0.4 mV about that line. Those
 rows stand in signoff/pending (see the datasheet's Calibration section).
 
