@@ -7,11 +7,11 @@ LOGIC = build/logic/soave_logic.vvp
 LOGIC_SOURCES = rtl/soave_encoder.sv rtl/soave_calibration.sv rtl/soave_logic.sv sim/soave_logic_cosim.sv
 JOBS ?= 8
 
-.PHONY: all build logic encoder top unit test signoff noise-sweep layout crossings crossings-full flow model-linearity model-yield model-yield-calibrated calibration-mismatch calibration-drift calibrated-ramps datasheet-plots clean
+.PHONY: all build logic encoder top unit test signoff noise-sweep layout extracted crossings crossings-full flow model-linearity model-yield model-yield-calibrated calibration-mismatch calibration-drift calibrated-ramps datasheet-plots clean
 
 all: build signoff
 
-build: logic top layout
+build: logic top layout extracted
 
 logic: $(LOGIC)
 
@@ -40,6 +40,11 @@ noise-sweep:
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/soave_preamp.tcl </dev/null
+
+# the drawn core as signoff extracts it, its parallel fingers joined for the macro's transient benches
+extracted: layout
+	$(SIGNOFF) extract signoff/soave_preamp.toml soave_preamp
+	$(PYTHON) scripts/merge_parallel.py build/extracted/soave_preamp.spice build/extracted/soave_preamp_merged.spice
 
 crossings: build
 	$(PYTHON) scripts/crossings.py -j $(JOBS)

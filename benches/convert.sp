@@ -26,7 +26,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xdut.raiseb4_$k) v(xdut.raiseb3_$k) v(xdut.raiseb2_$k) v(xdut.raiseb1_$k) v(xdut.raiseb0_$k)
   save v(xdut.lowerb4_$k) v(xdut.lowerb3_$k) v(xdut.lowerb2_$k) v(xdut.lowerb1_$k) v(xdut.lowerb0_$k)
 end
-tran 0.5n 18.1u
+tran 2n 18.1u
 let input = v(vin_s) - 0.6
 set wr_singlescale
 set wr_vecnames

@@ -21,7 +21,7 @@ let high = 12m
 let edge = settle
 let stop_time = (edge * 100 + 70) * 1n
 stop when time > $&stop_time
-tran 0.5n 3u
+tran 2n 3u
 
 repeat 5
   let decision = v(t8)[length(v(t8)) - 1]

@@ -16,7 +16,7 @@ vin_source vin_s 0 0.5975
 
 .control
 save v(clk) i(vvdda)
-tran 0.5n 2.5u
+tran 2n 2.5u
 meas tran i_avg avg i(vvdda) from=1.5u to=2.5u
 let i_vdda_ma = -i_avg * 1e3
 print i_vdda_ma

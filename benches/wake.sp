@@ -24,7 +24,7 @@ vin_source vin_s 0 pwl(0 0.5975 975n 0.5975 976n 0.6335)
 .control
 save v(clk) v(en) v(rst_n) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s)
 save v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
-tran 0.5n 2.8u
+tran 2n 2.8u
 let input = v(vin_s) - 0.6
 set wr_singlescale
 set wr_vecnames

@@ -11,7 +11,7 @@ bin_source vin_s 0 v = 0.6 + 48m * (temper + 273.15) / 300.15 * (2 * min(max(tim
 
 .control
 save v(clk) v(vin_s) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
-tran 0.5n 27.1u
+tran 2n 27.1u
 let input = v(vin_s) - 0.6
 set wr_singlescale
 set wr_vecnames

@@ -14,7 +14,7 @@ save v(t15) v(xdut.outp) v(xdut.outn) v(xdut.t0) v(xdut.tp1) v(xdut.tm1) v(xdut.
 let settle = 8
 let stop_time = (settle * 100 + 48) * 1n
 stop when time > $&stop_time
-tran 0.5n 4u
+tran 2n 4u
 
 let last = length(v(t15)) - 1
 let tap1 = v(xdut.tp1)[last] - v(xdut.tm1)[last]

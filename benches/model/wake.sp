@@ -8,7 +8,7 @@ vin_source vin_s 0 0.62
 
 .control
 save v(xdut.outp) v(xdut.outn) v(en)
-tran 0.5n 1.5u
+tran 2n 1.5u
 let output = v(xdut.outp) - v(xdut.outn)
 set wr_singlescale
 set wr_vecnames
