@@ -7,7 +7,7 @@ LOGIC = build/logic/soave_logic.vvp
 LOGIC_SOURCES = rtl/soave_encoder.sv rtl/soave_calibration.sv rtl/soave_logic.sv sim/soave_logic_cosim.sv
 JOBS ?= 8
 
-.PHONY: all build logic encoder top unit test signoff noise-sweep layout extracted crossings crossings-full flow model-linearity model-yield model-yield-calibrated calibration-mismatch calibration-drift calibrated-ramps datasheet-plots clean
+.PHONY: all build logic encoder top unit test signoff noise-sweep layout extracted crossings crossings-full flow model-linearity model-yield model-yield-calibrated calibration-mismatch datasheet-plots clean
 
 all: build signoff
 
@@ -65,14 +65,7 @@ model-yield-calibrated: build
 	$(PYTHON) scripts/model_runs.py yield --residuals build/calibration/mismatch -j $(JOBS)
 
 calibration-mismatch: build
-	$(PYTHON) scripts/calibration_runs.py mismatch -j $(JOBS)
-
-calibration-drift: build
-	mkdir -p build/calibration
-	$(SIGNOFF) sim signoff/soave.toml calibration_drift --corner ss_cold,ff_hot --samples 10 -j $(JOBS) --out build/calibration/drift > build/calibration/drift.txt
-
-calibrated-ramps: build
-	$(PYTHON) scripts/calibration_runs.py ramps -j $(JOBS)
+	$(PYTHON) scripts/calibration_runs.py -j $(JOBS)
 
 datasheet-plots:
 	$(PYTHON) scripts/plot_datasheet.py

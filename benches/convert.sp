@@ -1,4 +1,4 @@
-soave convert: calibration from power-up, then a 128-clock ramp from -60 to +60 mV after ready
+soave convert: calibration from power-up, then a 64-clock ramp from -60 to +60 mV after ready
 .include fixture.spice
 .include ../cells/soave.spice
 * KLU, which ran a 2 us slice of the ramp in 78 s against 111 s with the default solver
@@ -16,7 +16,7 @@ vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 vcal cal 0 pwl(0 0 120n 0 121n {vdd})
 
 * the ramp starts after ready is high again, 4.2 us after start
-vin_source vin_s 0 pwl(0 0.54 5.0u 0.54 17.8u 0.66 18.3u 0.66)
+vin_source vin_s 0 pwl(0 0.54 5.0u 0.54 11.4u 0.66 11.9u 0.66)
 
 .control
 save v(clk) v(en) v(rst_n) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s) v(cal) v(vdda) vvdda#branch
@@ -26,7 +26,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xdut.raiseb4_$k) v(xdut.raiseb3_$k) v(xdut.raiseb2_$k) v(xdut.raiseb1_$k) v(xdut.raiseb0_$k)
   save v(xdut.lowerb4_$k) v(xdut.lowerb3_$k) v(xdut.lowerb2_$k) v(xdut.lowerb1_$k) v(xdut.lowerb0_$k)
 end
-tran 2n 18.1u
+tran 2n 11.9u
 let input = v(vin_s) - 0.6
 set wr_singlescale
 set wr_vecnames
@@ -40,7 +40,7 @@ print calibration_us
 
 * VDDA current while the calibration runs and while the ramp converts after it, not judged
 meas tran i_calibrating avg i(vvdda) from=1.5u to=3.5u
-meas tran i_converting avg i(vvdda) from=8u to=17u
+meas tran i_converting avg i(vvdda) from=6u to=11u
 let i_vdda_calibrating_ma = -i_calibrating * 1e3
 let i_vdda_converting_ma = -i_converting * 1e3
 print i_vdda_calibrating_ma i_vdda_converting_ma

@@ -11,12 +11,16 @@ ven en 0 {vdd}
 vin_source vin_s 0 0.5975
 
 * The kick takes the ladder about 500 ns to settle, so the window is the two clocks from 1.0 to 1.2 us (at
-* ss_cold the clocks from 1.4 to 1.6 us gave the same figures to 1 uV). The step is capped at 0.1 ns to resolve
-* the peaks, which come 1.5 to 3.2 ns after each edge. At tt a cap of 0.05 ns gave 26.275, 6.853 and 0.0351 mV
-* against 26.280, 6.856 and 0.0351 mV.
+* ss_cold the clocks from 1.4 to 1.6 us gave the same figures to 1 uV). The peaks come 1.5 to 3.2 ns after each
+* edge, so the step is held to 0.1 ns in the window alone by the breakpoints of a pulse that drives nothing but its
+* own load. At tt a cap of 0.1 ns over the whole run gave 25.154 and 6.306 mV against 25.130 and 6.286 mV, in
+* half the time, and a cap of 0.05 ns 26.275 against 26.280 mV before the trim.
+vwindow window 0 pulse(0 1 0.99u 0.1n 0.1n 0.1n 0.4n)
+rwindow window 0 1k
+
 .control
 save v(vin) v(vin_s) v(vref) v(clk) v(vdda)
-tran 0.1n 1.2u 0 0.1n
+tran 2n 1.2u
 
 * ngspice gives a peak to peak of zero over a window past the end of the run, so this find stops a short one
 meas tran window_end find v(vin) at=1.2u

@@ -4,7 +4,8 @@ soave ramp, calibrated: calibration from power-up, then 256 clocks over +-48 mV 
 * KLU, which ran a 2 us slice of the ramp in 78 s against 111 s with the default solver
 .options klu
 
-* the macro with its encoder
+* the whole macro: bias block, preamplifier, ladder and the 15 latches with their trims, every latch on the
+* preamplifier's outputs, and the logic through d_cosim, which calibrates the latches from power-up
 xdut vdda 0 vddd 0 vin vref ibias clk en rst_n cal code0 code1 code2 code3 ready soave
 
 vclk_source clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)

@@ -17,6 +17,8 @@ module soave_model_ramp;
     integer clocks;
     integer out;
     string path;
+    string levels_path;
+    real levels [$];
     real decided;
 
     soave_model analog (
@@ -28,22 +30,42 @@ module soave_model_ramp;
         .clk(clk), .rst_n(rst_n), .en(en), .t(t), .code(code), .ready(ready)
     );
 
-    // rising ramp of the difference, clamped at both ends
+    // rising ramp of the difference, clamped at both ends, or the level given for the falling edge at now
     function automatic real difference(input real now);
         real share;
+        integer index;
+        if (levels.size() > 0) begin
+            index = $rtoi((now - 50.0) / 100.0 + 0.5);
+            if (index < 0) index = 0;
+            if (index >= levels.size()) index = levels.size() - 1;
+            return levels[index];
+        end
         share = (now - start) / duration;
         if (share < 0.0) share = 0.0;
         if (share > 1.0) share = 1.0;
         return span * (2.0 * share - 1.0);
     endfunction
 
+    task automatic read_levels(input string file_path);
+        integer file;
+        real value;
+        file = $fopen(file_path, "r");
+        if (file == 0) $fatal(1, "cannot open %s", file_path);
+        while ($fscanf(file, "%f\n", value) == 1) levels.push_back(value);
+        if (!$feof(file)) $fatal(1, "unreadable line in %s", file_path);
+        $fclose(file);
+        if (levels.size() == 0) $fatal(1, "no levels in %s", file_path);
+    endtask
+
     initial begin
         if (!$value$plusargs("out=%s", path)) $fatal(1, "no +out= file");
-        if (!$value$plusargs("span=%f", span)) $fatal(1, "no +span= half span in volts");
+        if ($value$plusargs("levels=%s", levels_path)) read_levels(levels_path);
+        if (!$value$plusargs("span=%f", span) && levels.size() == 0) $fatal(1, "no +span= half span in volts");
         if (!$value$plusargs("start=%f", start)) start = 1200.0;
         if (!$value$plusargs("duration=%f", duration)) duration = 25600.0;
         if (!$value$plusargs("clocks=%d", clocks)) clocks = 271;
         if (!$value$plusargs("enable=%f", enable_at)) enable_at = 0.0;
+        vin = 0.6 + difference(50.0);
         out = $fopen(path, "w");
         if (out == 0) $fatal(1, "cannot write %s", path);
         $fdisplay(out, "time input code ready");
@@ -66,8 +88,6 @@ module soave_model_ramp;
     end
 
     // the input for the coming falling edge is set on the rising edge
-    initial vin = 0.6 + difference(50.0);
-
     always @(posedge clk) vin = 0.6 + difference($realtime + 50.0);
 
     // each code leaves on the rising edge after its decision

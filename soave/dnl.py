@@ -36,8 +36,17 @@ def dnl(levels):
     return [step / mean - 1 for step in steps], mean
 
 
+def centre(levels):
+    """The transition to code 0, comparator 8's, which sits at zero input on an ideal converter."""
+    table = dict(levels)
+    if 0 not in table:
+        raise CodeError("no transition to code 0")
+    return table[0]
+
+
 def main(argv=None):
-    """python3 -m soave.dnl TABLE VDD STOP: prints dnl_lsb for each of the 14 steps and mean_lsb_mv."""
+    """python3 -m soave.dnl TABLE VDD STOP: prints the 15 transition_mv, dnl_lsb for each of the 14 steps,
+    mean_lsb_mv and centre_mv."""
     args = list(sys.argv[1:] if argv is None else argv)
     if len(args) != 3:
         print("usage: python3 -m soave.dnl TABLE VDD STOP", file=sys.stderr)
@@ -54,6 +63,7 @@ def main(argv=None):
     for step in steps:
         print(f"dnl_lsb = {step:.4f}")
     print(f"mean_lsb_mv = {mean * 1e3:.4f}")
+    print(f"centre_mv = {centre(levels) * 1e3:.4f}")
     return 0
 
 

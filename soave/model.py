@@ -1,4 +1,8 @@
-"""Parameters of the real-number model from block runs, and its transition levels against a transistor ramp."""
+"""Parameters of the real-number model from block runs, and its transition levels against the transistors'.
+
+The transistors are not ramped. The analog part and the model each see one staircase of the input, a level a
+clock, that steps at the ramp bench's resolution through a window of +-0.3 model LSB about each of the model's
+predicted transition levels and jumps between the windows. Both are read with the same transition count."""
 
 import math
 import os
@@ -16,7 +20,13 @@ DECKS = ROOT / "benches" / "model"
 SOURCES = [ROOT / "model" / "soave_model.sv", ROOT / "rtl" / "soave_encoder.sv"]
 KELVIN = 273.15
 SOURCE_OHMS = 600
-RAMP_STOP = 27.1e-6
+PERIOD_NS = 100
+RAMP_CLOCKS = 256
+WINDOW_LSB = 0.3
+# the macro reaches its clocked steady state about 1.2 us after power-up
+START_CLOCKS = 12
+END_CLOCKS = 2
+INPUT_TOLERANCE = 1e-6
 
 
 class ModelError(ValueError):
@@ -201,10 +211,16 @@ def levels(values):
 
 # the model in icarus
 
-def run_model(folder, parameter_file, span, clocks=271, start=1200.0, duration=25600.0, extra=(), every=False):
-    """Codes of the model and encoder on a rising ramp: (input, code) with READY high, or every row."""
+def run_model(folder, parameter_file, span, clocks=None, start=1200.0, duration=25600.0, extra=(), every=False,
+              levels=None):
+    """Codes of the model and encoder on a rising ramp over +-span, or on the differences of a levels file, one for
+    each falling edge: (input, code) with READY high, or every row. A ramp runs 271 clocks unless told, a levels
+    file one clock more than its levels."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    sequence = () if levels is None else read_levels(levels)
+    if clocks is None:
+        clocks = 271 if levels is None else len(sequence) + 1
     program = folder / "model.vvp"
     bench = ROOT / "model" / "soave_model_ramp.sv"
     # a folder can outlive an edit of the sources, so an older program is compiled again
@@ -214,8 +230,9 @@ def run_model(folder, parameter_file, span, clocks=271, start=1200.0, duration=2
         if done.returncode != 0:
             raise ModelError(f"iverilog failed: {done.stderr.strip()[:300]}")
     out = folder / "model_codes.txt"
+    given = () if levels is None else (f"+levels={Path(levels).resolve()}",)
     done = subprocess.run(["vvp", "-n", str(program), f"+model={parameter_file}", f"+out={out}", f"+span={span:.9g}",
-                           f"+clocks={clocks}", f"+start={start}", f"+duration={duration}", *extra],
+                           f"+clocks={clocks}", f"+start={start}", f"+duration={duration}", *given, *extra],
                           capture_output=True, text=True, timeout=3600)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise ModelError(f"the model run failed: {(done.stdout + done.stderr).strip()[:300]}")
@@ -252,7 +269,96 @@ def read_model_codes(path, clocks):
     return [(level, code) for _, level, code, ready in read_model_rows(path, clocks) if ready]
 
 
-# transistor ramp
+# staircase
+
+def staircase(predicted, step, span, start_clocks=START_CLOCKS, end_clocks=END_CLOCKS):
+    """(input for each falling edge, {code: (low, high)}) of a rising staircase through a window of +-WINDOW_LSB
+    model LSB about each predicted transition level, in whole steps.
+
+    Windows that overlap or lie within a step of each other merge into one run on the lower window's grid. The
+    staircase starts and ends on the farther of -span and +span and one model LSB beyond the outer windows."""
+    ordered = sorted(predicted)
+    if len(ordered) != len(CODES) or step <= 0:
+        raise ModelError(f"a staircase needs {len(CODES)} predicted levels and a positive step")
+    mean = (ordered[-1] - ordered[0]) / (len(CODES) - 1)
+    if mean <= 0:
+        raise ModelError("the predicted levels do not rise")
+    half = math.ceil(WINDOW_LSB * mean / step - 1e-9) * step
+    windows = {code: (level - half, level + half) for code, level in zip(CODES, ordered)}
+
+    runs = []
+    for low, high in windows.values():
+        if runs and low <= runs[-1][1] + step:
+            runs[-1][1] = max(runs[-1][1], high)
+        else:
+            runs.append([low, high])
+
+    bottom = min(-span, ordered[0] - half - mean)
+    top = max(span, ordered[-1] + half + mean)
+    sequence = [bottom] * start_clocks
+    for low, high in runs:
+        sequence += [low + k * step for k in range(math.ceil((high - low) / step - 1e-9) + 1)]
+    sequence += [top] * end_clocks
+    return sequence, windows
+
+
+def write_levels(sequence, path):
+    Path(path).write_text("".join(f"{level:.9f}\n" for level in sequence))
+
+
+def read_levels(path):
+    """The input differences of a levels file, one a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            level = float(line)
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not one number") from None
+        if not math.isfinite(level):
+            raise ModelError(f"{path}:{number}: not finite")
+        found.append(level)
+    if not found:
+        raise ModelError(f"{path}: no levels")
+    return found
+
+
+def write_source(sequence, path):
+    """The staircase as vin_source about 0.6 V and the run's stop time, for the staircase deck to include.
+
+    Each level is reached 1 ns after the rising edge before its falling edge, as in the model's testbench, and the
+    run ends just after the rising edge that follows the last decision. Returns the stop time in seconds."""
+    points = [f"0 {0.6 + sequence[0]:.9f}"]
+    for index in range(1, len(sequence)):
+        if sequence[index] != sequence[index - 1]:
+            edge = index * PERIOD_NS
+            points.append(f"{edge}n {0.6 + sequence[index - 1]:.9f} {edge + 1}n {0.6 + sequence[index]:.9f}")
+    stop = len(sequence) * PERIOD_NS + 10
+    lines = ["vin_source vin_s 0 pwl(" + points[0]] + [f"+ {point}" for point in points[1:]] + ["+ )"]
+    lines.append(f".csparam staircase_stop = {stop}n")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return stop * 1e-9
+
+
+def follow(sequence, inputs, who):
+    """Fails unless inputs are the staircase's levels, clock by clock."""
+    if len(inputs) != len(sequence):
+        raise ModelError(f"{who} made {len(inputs)} decisions on a staircase of {len(sequence)} levels")
+    for index, (level, seen) in enumerate(zip(sequence, inputs)):
+        if abs(level - seen) > INPUT_TOLERANCE:
+            raise ModelError(f"{who} saw {seen * 1e3:.4f} mV at clock {index}, where the staircase is at "
+                             f"{level * 1e3:.4f} mV")
+
+
+def every_code(taken, who):
+    """Fails unless (input, code) pairs hold every code from -8 to +7."""
+    if missing := sorted(set(range(-8, 8)) - {code for _, code in taken}):
+        raise ModelError(f"{who} never gave code {', '.join(map(str, missing))}")
+
+
+# transistors
 
 def thermometer_codes(table, vdd):
     """(input, code) for each decision of a thermometer table: the bits read at the rising edge after the falling
@@ -272,15 +378,33 @@ def thermometer_codes(table, vdd):
     return taken
 
 
-def transition_error(model_levels, transistor_levels):
-    """Largest difference of the 15 transition levels, in the transistors' mean LSB: (error, mean LSB)."""
+def transition_error(model_levels, transistor_levels, windows=None):
+    """Largest difference of the 15 transition levels, in the transistors' mean LSB: (error, mean LSB).
+
+    With the staircase's windows, the model's transitions must lie in theirs, and a transistor transition outside
+    its window counts as at least WINDOW_LSB."""
     if sorted(model_levels) != list(CODES) or sorted(transistor_levels) != list(CODES):
         raise ModelError("both lists need transitions to codes -7 to +7")
+    if windows is not None and sorted(windows) != list(CODES):
+        raise ModelError("the windows need codes -7 to +7")
     mean = (transistor_levels[7] - transistor_levels[-7]) / 14
     if mean <= 0:
         raise ModelError("transistor transitions do not rise with the code")
-    worst = max(abs(model_levels[code] - transistor_levels[code]) for code in CODES)
-    return worst / mean, mean
+    worst = 0.0
+    for code in CODES:
+        error = abs(model_levels[code] - transistor_levels[code]) / mean
+        if windows is not None:
+            low, high = windows[code]
+            if not low <= model_levels[code] <= high:
+                raise ModelError(f"the model's transition to code {code} lies outside its window, so the model run "
+                                 "and its predicted levels disagree")
+            # Past a window's edge the next sample is the next window's first level (or an end level), more than a
+            # step away, so a transition there reads more than 0.3 model LSB from the model's. Merged windows are
+            # read at the ramp's resolution throughout. The floor covers a transistor LSB larger than the model's.
+            if not low <= transistor_levels[code] <= high:
+                error = max(error, WINDOW_LSB)
+        worst = max(worst, error)
+    return worst, mean
 
 
 def main(argv=None):
@@ -296,13 +420,24 @@ def main(argv=None):
     try:
         values = parameters(folder, header, netlist, temp, vdd)
         write_parameters(values, folder / "model.txt")
-        model = transitions(*zip(*run_model(folder, folder / "model.txt", span)))
+        sequence, windows = staircase(levels(values), 2 * span / RAMP_CLOCKS, span)
+        write_levels(sequence, folder / "staircase.txt")
+        stop = write_source(sequence, folder / "staircase.spice")
 
-        simulate("ramp", folder, header, netlist, timeout=3600)
+        rows = run_model(folder, folder / "model.txt", span, levels=folder / "staircase.txt", every=True)
+        follow(sequence, [level for _, level, _, _ in rows[:len(sequence)]], "the model")
+        taken = [(level, code) for _, level, code, ready in rows[:len(sequence)] if ready]
+        every_code(taken, "the model")
+        model = transitions(*zip(*taken))
+
+        simulate("staircase", folder, header, netlist, timeout=3600)
         table = read_table(folder / "thermometer.txt", required=("time", "clk", "input") + tuple(f"t{k}" for k in range(1, 16)),
-                           stop=RAMP_STOP)
-        transistor = transitions(*zip(*thermometer_codes(table, vdd)))
-        error, mean = transition_error(model, transistor)
+                           stop=stop)
+        decided = thermometer_codes(table, vdd)
+        follow(sequence, [level for level, _ in decided], "the transistors")
+        every_code(decided, "the transistors")
+        transistor = transitions(*zip(*decided))
+        error, mean = transition_error(model, transistor, windows)
     except (ModelError, CodeError, noise.NoiseError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,5 @@
-"""Mismatch samples of a signoff sim run, read from each sample's own log, and the calibrated thresholds in them."""
+"""Mismatch samples of a signoff sim run, read from each sample's own logs, and the calibrated ramp in them."""
 
-import csv
 import math
 import re
 import statistics
@@ -9,7 +8,6 @@ from pathlib import Path
 from .topology import LATCHES
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-TRIM_END = 31
 
 
 class SampleError(ValueError):
@@ -75,125 +73,105 @@ def whole(value, name, path):
     return round(value)
 
 
-# calibration bench
-
-def calibration_sample(folder):
-    """The figures of one sample of the calibration bench, thresholds in mV at VIN."""
-    path = Path(folder) / "command.log"
-    figures, errors = read_figures(path)
-    if errors:
-        raise SampleError(f"{path}: the sample failed: {errors[0]}")
-    sample = {name: single(figures, name, path) for name in ("output_cm_v", "calibration_us", "centre_mv")}
-    sample["thresholds"] = {k: single(figures, f"threshold{k}_mv", path) for k in LATCHES}
-    sample["trims"] = {k: whole(single(figures, f"trim{k}", path), f"trim{k}", path) for k in LATCHES}
-    for name in ("trim_ends", "search_ends"):
-        sample[name] = whole(single(figures, name, path), name, path)
-
-    # figures that follow from others, so a garbled log shows
-    if any(abs(trim) > TRIM_END for trim in sample["trims"].values()):
-        raise SampleError(f"{path}: a trim lies beyond +-{TRIM_END}")
-    if sample["trim_ends"] != sum(abs(trim) == TRIM_END for trim in sample["trims"].values()):
-        raise SampleError(f"{path}: trim_ends = {sample['trim_ends']} disagrees with the trims")
-    if not 0 <= sample["search_ends"] <= len(LATCHES):
-        raise SampleError(f"{path}: search_ends = {sample['search_ends']} lies outside 0 to {len(LATCHES)}")
-    if abs(sample["centre_mv"] - sample["thresholds"][8]) > 1e-9:
-        raise SampleError(f"{path}: centre_mv differs from threshold8_mv")
-    return sample
-
-
-def read_values(run):
-    """The rows of a run's spec/values.csv as dicts."""
-    path = Path(run) / "spec" / "values.csv"
-    if not path.is_file():
-        raise SampleError(f"{path}: no such file")
-    with path.open(newline="") as stream:
-        reader = csv.DictReader(stream)
-        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
-            raise SampleError(f"{path}: header {reader.fieldnames}, expected row,where,value,unit,netlist")
-        return list(reader)
-
-
-def signoff_sigma(rows, name, corner, count):
-    """The sigma that signoff gave row name over count samples at corner in values.csv, or None when it gave none."""
-    where = f"{corner}, sigma of {count} samples"
-    found = [row for row in rows if row["row"] == name and row["where"] == where]
-    if len(found) > 1:
-        raise SampleError(f"values.csv holds {len(found)} rows {name} at '{where}'")
-    if not found:
-        return None
-    try:
-        return float(found[0]["value"])
-    except ValueError:
-        raise SampleError(f"values.csv: {name} at '{where}' is {found[0]['value']}, not a number") from None
-
-
 def netlists(folder):
-    """{cell: how signoff netlisted it} from the header lines of a sample's cells.spice."""
+    """{cell: how signoff netlisted it} from the header lines of a sample's cells.spice.
+
+    signoff heads an extracted cell with "* CELL, extracted by ...", which need not be the line just above its
+    .subckt, and a schematic with its bare name."""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise SampleError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    found = {}
-    for above, line in zip(lines, lines[1:]):
-        if match := re.match(r"^\.subckt\s+(\w+)", line, re.I):
-            words = re.fullmatch(rf"\*\s*{re.escape(match[1])}(?:,\s*(.+))?", above.strip())
-            found[match[1]] = (words[1] or "schematic") if words else "schematic"
+    text = path.read_text()
+    headed = dict(re.findall(r"(?m)^\*\s*(\w+),\s*(.+?)\s*$", text))
+    found = {name: headed.get(name, "schematic") for name in re.findall(r"(?im)^\.subckt\s+(\w+)", text)}
     if not found:
         raise SampleError(f"{path}: no subcircuit")
     return found
 
 
-def calibration_run(run, corner, count=None):
-    """The calibration bench at one corner: its samples, each comparator's threshold sigma in mV, the rows that
-    signoff left without a value, and how signoff netlisted each cell.
-
-    The sigmas are taken over the samples with n - 1 in the denominator, as signoff takes them, and must agree
-    with every row calibrated_threshold_1 to 15 that signoff wrote to values.csv for the same samples."""
-    folders = sample_folders(run, "calibration", corner, count)
-    samples = [calibration_sample(folder) for folder in folders]
-    sigmas = {k: statistics.stdev(sample["thresholds"][k] for sample in samples) for k in LATCHES}
-    rows = read_values(run)
-    unjudged = []
-    for k in LATCHES:
-        theirs = signoff_sigma(rows, f"calibrated_threshold_{k}", corner, len(samples))
-        if theirs is None:
-            unjudged.append(f"calibrated_threshold_{k}")
-        elif abs(theirs - sigmas[k]) > 1e-6 * max(1.0, abs(theirs)):
-            raise SampleError(f"comparator {k}'s sigma at {corner} is {sigmas[k]:.6g} mV from the logs but "
-                              f"{theirs:.6g} mV in values.csv")
-    if len(unjudged) == len(LATCHES):
-        raise SampleError(f"values.csv holds no threshold sigma at {corner} over {len(samples)} samples")
-    return dict(samples=samples, sigmas=sigmas, unjudged=unjudged, cells=netlists(folders[0]))
-
-
 # calibrated ramp
 
-# soave.dnl's complaints when the converter lacks a code, as against a table that it could not read
+# soave.dnl's complaints when the converter lacks a code, as against a run that it could not read
 MISSES = ("the ramp must reach both end codes", "no transition found to code", "transitions do not rise with the code")
+CODES = range(-7, 8)
 INNER = range(-7, 7)
 
 
 def ramp_sample(folder):
-    """One sample of the calibrated ramp from its post.log: DNL of each inner code in LSB, the codes of DNL -1,
-    the mean LSB in mV and the code path faults, or the extractor's failure when it found no transition."""
-    path = Path(folder) / "post.log"
+    """One sample of the calibrated ramp bench, from the post.log of its folder.
+
+    The result holds status "measured", "miss" (soave.dnl found no transition to some code) or "failed" (the
+    simulation or the code reader failed), with the reason of the last two. A measured sample holds each
+    comparator's threshold in mV (the transition to code k - 8), the DNL of each inner code, its missing codes,
+    the mean LSB and the centre in mV, and the code path faults. A folder with neither post.log nor run.log, and
+    a post.log that is garbled or disagrees with itself, fail."""
+    folder = Path(folder)
+    path = folder / "post.log"
+    if not path.is_file():
+        log = folder / "run.log"
+        if not log.is_file():
+            raise SampleError(f"{folder}: neither post.log nor run.log")
+        lines = [line.strip() for line in log.read_text(errors="replace").splitlines() if "error" in line.lower()]
+        return failed("failed", lines[0] if lines else "the simulation ended without a post.log")
     figures, errors = read_figures(path)
     if errors:
-        if len(errors) == 1 and not figures and any(miss in errors[0] for miss in MISSES):
-            return dict(failure=errors[0].removeprefix("error:").strip(), dnl=None, missing=None, mean_lsb_mv=None,
-                        code_path_faults=None)
-        raise SampleError(f"{path}: {errors[0]}")
-    steps, levels = figures.get("dnl_lsb", []), figures.get("transition_mv", [])
-    if len(steps) != len(INNER) or len(levels) != len(INNER) + 1:
-        raise SampleError(f"{path}: {len(steps)} dnl_lsb and {len(levels)} transition_mv, expected 14 and 15")
-    mean = single(figures, "mean_lsb_mv", path)
-    faults = whole(single(figures, "code_path_faults", path), "code_path_faults", path)
+        reason = errors[0].removeprefix("error:").strip()
+        return failed("miss" if any(miss in reason for miss in MISSES) else "failed", reason)
 
-    # each printed dnl_lsb must follow from the printed transitions, to four decimals
+    levels, steps = figures.get("transition_mv", []), figures.get("dnl_lsb", [])
+    if len(levels) != len(CODES) or len(steps) != len(INNER):
+        raise SampleError(f"{path}: {len(levels)} transition_mv and {len(steps)} dnl_lsb, expected 15 and 14")
+    mean, centre = single(figures, "mean_lsb_mv", path), single(figures, "centre_mv", path)
+    faults = whole(single(figures, "code_path_faults", path), "code_path_faults", path)
+    edges = whole(single(figures, "code_path_edges", path), "code_path_edges", path)
+
+    # printed to four decimals, each figure must follow from the transitions
     if mean <= 0 or abs((levels[-1] - levels[0]) / len(steps) - mean) > 1e-3:
         raise SampleError(f"{path}: mean_lsb_mv = {mean} disagrees with the transitions")
     for code, step, low, high in zip(INNER, steps, levels, levels[1:]):
         if abs((high - low) / mean - 1 - step) > 2e-3:
             raise SampleError(f"{path}: dnl_lsb of code {code} disagrees with its transitions")
-    return dict(failure=None, dnl=dict(zip(INNER, steps)), missing=[code for code, step in zip(INNER, steps) if step <= -0.999],
-                mean_lsb_mv=mean, code_path_faults=faults)
+    if abs(centre - levels[CODES.index(0)]) > 1e-3:
+        raise SampleError(f"{path}: centre_mv = {centre} is not the transition to code 0")
+    if not 0 <= faults <= edges or edges == 0:
+        raise SampleError(f"{path}: {faults} code path faults in {edges} edges")
+    return dict(status="measured", reason=None, thresholds={k: level for k, level in zip(LATCHES, levels)},
+                dnl=dict(zip(INNER, steps)), missing=[code for code, step in zip(INNER, steps) if step <= -0.999],
+                mean_lsb_mv=mean, centre_mv=centre, code_path_faults=faults)
+
+
+def failed(status, reason):
+    return dict(status=status, reason=reason, thresholds=None, dnl=None, missing=None, mean_lsb_mv=None,
+                centre_mv=None, code_path_faults=None)
+
+
+def line_residuals(thresholds):
+    """{k: threshold less the least-squares line a + b (k - 8) through all 15}, in the thresholds' unit.
+
+    The line takes up the sample's offset and gain, which move every threshold alike."""
+    if sorted(thresholds) != list(LATCHES):
+        raise SampleError(f"need the thresholds of comparators 1 to 15, got {sorted(thresholds)}")
+    places = [k - 8 for k in LATCHES]
+    levels = [thresholds[k] for k in LATCHES]
+    centre_place, centre_level = statistics.fmean(places), statistics.fmean(levels)
+    slope = (sum((x - centre_place) * (y - centre_level) for x, y in zip(places, levels))
+             / sum((x - centre_place) ** 2 for x in places))
+    return {k: y - centre_level - slope * (x - centre_place) for k, x, y in zip(LATCHES, places, levels)}
+
+
+def mismatch_run(run, corner, count=None):
+    """The calibrated ramp at one corner over its samples, every sample kept in order.
+
+    The residual sigmas (mV, n - 1 in the denominator) and the centre sigma are taken over the measured samples,
+    and are None when fewer than two were measured. The mean residual is the nominal transfer's bow, common to
+    every sample, which the sigma leaves out."""
+    folders = sample_folders(run, "ramp_calibrated", corner, count)
+    taken = [ramp_sample(folder) for folder in folders]
+    measured = [sample for sample in taken if sample["status"] == "measured"]
+    residuals = [line_residuals(sample["thresholds"]) for sample in measured]
+    enough = len(measured) >= 2
+    return dict(
+        samples=taken, measured=len(measured), cells=netlists(folders[0]),
+        sigmas={k: statistics.stdev(found[k] for found in residuals) for k in LATCHES} if enough else None,
+        bow={k: statistics.fmean(found[k] for found in residuals) for k in LATCHES} if measured else None,
+        centre=statistics.stdev(sample["centre_mv"] for sample in measured) if enough else None)

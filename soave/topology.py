@@ -1,4 +1,4 @@
-"""Net names that the top netlist and the benches built around the latch row share."""
+"""Net names of the top netlist, shared by its generator and the measurement code."""
 
 LATCHES = range(1, 16)
 TAPS = [f"TM{k}" for k in range(7, 0, -1)] + ["T0"] + [f"TP{k}" for k in range(1, 8)]

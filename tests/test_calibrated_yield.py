@@ -87,17 +87,27 @@ def test_calibrated_share_needs_the_noise(tmp_path):
 # residual folder
 
 def residuals(tmp_path):
-    run = tmp_path / "calibration_run"
-    shutil.copytree(CASES / "calibration_run", run)
+    run = tmp_path / "calibrated_run"
+    shutil.copytree(CASES / "calibrated_run", run)
     return run
 
 
 def test_residual_sigmas_known_answer(tmp_path):
     found = model_runs.residual_sigmas(residuals(tmp_path), ["tt", "ff_hot"])
+
+    # comparator 3 at tt and 13 at ff_hot lie 1 mV off a straight line in one sample of three
+    moved = (1 - 1 / 15 - 25 / 280) / 3 ** 0.5
     assert found["tt"][0] == 3
-    assert found["tt"][1][3] == pytest.approx(0.6e-3, abs=1e-12)
-    assert found["tt"][1][8] == pytest.approx(0.15e-3, abs=1e-12)
-    assert found["ff_hot"][1][13] == pytest.approx(0.9e-3, abs=1e-12)
+    assert found["tt"][1][3] == pytest.approx(moved * 1e-3, abs=1e-7)
+    assert found["tt"][1][8] == pytest.approx(1 / 15 / 3 ** 0.5 * 1e-3, abs=1e-7)
+    assert found["ff_hot"][1][13] == pytest.approx(moved * 1e-3, abs=1e-7)
+
+
+def test_residual_sigmas_refuse_a_lost_sample(tmp_path):
+    run = residuals(tmp_path)
+    (run / "spec" / "ramp_calibrated" / "tt_sample_2" / "post.log").write_text("error: no transition found to code 3\n")
+    with pytest.raises(samples.SampleError, match="sample 2 miss"):
+        model_runs.residual_sigmas(run, ["tt"])
 
 
 @pytest.fixture
@@ -124,11 +134,11 @@ def test_missing_or_garbled_residuals_fail(tmp_path, page, monkeypatch):
     assert model_runs.main(base + ["--residuals", str(tmp_path / "missing")]) == 1
 
     run = residuals(tmp_path)
-    log = run / "spec" / "calibration" / "ff_hot_sample_2" / "command.log"
-    assert "threshold9_mv = 5.00000" in log.read_text()
-    log.write_text(log.read_text().replace("threshold9_mv = 5.00000", "threshold9_mv = 5.0.0000"))
+    log = run / "spec" / "ramp_calibrated" / "ff_hot_sample_2" / "post.log"
+    assert "transition_mv = 6.3200" in log.read_text()
+    log.write_text(log.read_text().replace("transition_mv = 6.3200", "transition_mv = 6.3.200"))
     assert model_runs.main(base + ["--residuals", str(run)]) == 1
-    log.write_text("error: the search failed\n")
+    log.write_text("error: codes.txt: no such table\n")
     assert model_runs.main(base + ["--residuals", str(run)]) == 1
     shutil.rmtree(log.parent.parent / "ff_hot_sample_1")
     with pytest.raises(samples.SampleError):
@@ -166,8 +176,8 @@ def test_calibrated_run_end_to_end(tmp_path, page, monkeypatch):
     source = model_source(tmp_path)
     assert model_runs.main(["yield", "--from", str(source), "--label", "a run", "--residuals",
                             str(residuals(tmp_path))]) == 0
-    assert taken == [(7.9, pytest.approx(0.3e-3), 1000), (7.9, pytest.approx(0.9e-3), 1000)]
-    assert "   * - ff_hot\n     - 3\n     - 0.900\n" in page.read_text()
+    assert taken == [(7.9, pytest.approx(0.01306e-3, abs=1e-8), 1000), (7.9, pytest.approx(0.4873e-3, abs=1e-7), 1000)]
+    assert "   * - ff_hot\n     - 3\n     - 0.487\n" in page.read_text()
 
 
 def test_residual_options_checked():

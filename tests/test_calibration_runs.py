@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import shutil
 
 import pytest
@@ -11,24 +12,32 @@ calibration_runs = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(calibration_runs)
 
 CASES = ROOT / "tests" / "cases"
+CASE = "calibrated_run"
+
+# the least-squares line through 15 places -7 to 7 weighs a point by 1/15 + x^2/280
+SPREAD = 280
+
+
+def moved_residual(k, moved):
+    """Comparator k's distance from the fitted line when comparator moved alone is 1 mV off a straight line."""
+    x, m = k - 8, moved - 8
+    return (k == moved) - 1 / 15 - x * m / SPREAD
 
 
 @pytest.fixture
-def pages(tmp_path, monkeypatch):
-    """Three calibration samples and two ramp samples a corner, pages written under tmp_path."""
-    for run, count in (("mismatch", 3), ("ramps", 2)):
-        monkeypatch.setitem(calibration_runs.RUNS, run, dict(calibration_runs.RUNS[run], samples=count,
-                                                             page=tmp_path / f"{run}.rst"))
-    return tmp_path
+def page(tmp_path, monkeypatch):
+    """Pages written under tmp_path, three samples a corner unless a test says otherwise."""
+    monkeypatch.setattr(calibration_runs, "PAGE", tmp_path / "calibration_mismatch.rst")
+    return tmp_path / "calibration_mismatch.rst"
 
 
-def copied(tmp_path, case):
+def copied(tmp_path, case=CASE):
     shutil.copytree(CASES / case, tmp_path / case)
     return tmp_path / case
 
 
-def log(run, corner, number):
-    return run / "spec" / "calibration" / f"{corner}_sample_{number}" / "command.log"
+def folder(run, corner, number):
+    return run / "spec" / "ramp_calibrated" / f"{corner}_sample_{number}"
 
 
 def edit(path, old, new):
@@ -37,178 +46,209 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new))
 
 
-# threshold sigmas
+def flat(text):
+    return " ".join(text.split())
 
-def test_sigma_known_answer(pages):
-    results = calibration_runs.mismatch(CASES / "calibration_run")
+
+def table_row(*cells):
+    return f"   * - {cells[0]}\n" + "".join(f"     - {cell}\n" for cell in cells[1:])
+
+
+# fitted line
+
+def test_offset_and_gain_leave_no_residual():
+    line = {k: 0.7 + 5.1 * (k - 8) for k in range(1, 16)}
+    assert all(abs(value) < 1e-12 for value in samples.line_residuals(line).values())
+
+
+def test_one_comparator_moved_known_answer():
+    line = {k: -1.3 + 4.9 * (k - 8) for k in range(1, 16)}
+    line[3] += 1.0
+    found = samples.line_residuals(line)
+    assert found[3] == pytest.approx(1 - 1 / 15 - 25 / SPREAD)
+    assert found[8] == pytest.approx(-1 / 15)
+    assert found[15] == pytest.approx(-1 / 15 + 35 / SPREAD)
+    assert sum(found.values()) == pytest.approx(0, abs=1e-12)
+
+
+def test_line_needs_all_15_thresholds():
+    with pytest.raises(samples.SampleError, match="1 to 15"):
+        samples.line_residuals({k: float(k) for k in range(1, 15)})
+
+
+# sigmas over the samples
+
+def test_sigma_known_answer():
+    results = calibration_runs.gather([CASES / CASE], 3)
     tt, hot = results["tt"], results["ff_hot"]
 
-    # residuals of -0.3, 0 and +0.3 mV: 0.3 mV with n - 1, 0.245 mV with n
-    assert tt["sigmas"][1] == pytest.approx(0.3, abs=1e-9)
-    assert tt["sigmas"][3] == pytest.approx(0.6, abs=1e-9)
-    assert tt["centre"] == pytest.approx(0.15, abs=1e-9)
-    assert hot["sigmas"][13] == pytest.approx(0.9, abs=1e-9)
-    assert tt["means"][15] == pytest.approx(35.0, abs=1e-9)
-    assert tt["means"][1] == pytest.approx(-35.0, abs=1e-9)
+    # one sample of three 1 mV off its line: a sigma of 1/sqrt(3) of its residual, with n - 1
+    for k in range(1, 16):
+        assert tt["sigmas"][k] == pytest.approx(abs(moved_residual(k, 3)) / math.sqrt(3), abs=1e-4)
+        assert hot["sigmas"][k] == pytest.approx(abs(moved_residual(k, 13)) / math.sqrt(3), abs=1e-4)
+    assert tt["sigmas"][3] == pytest.approx(0.4873, abs=1e-4)
+
+    # the ff_hot samples share a bow of 2.2 mV at the ends, which stays in the mean and out of the sigma
+    assert hot["bow"][15] == pytest.approx(2.248, abs=1e-3)
+    assert hot["sigmas"][15] < 0.12
+
+    # centres of 0, 0.7 and 0 mV at tt and -0.9, 0.3 and 0 mV at ff_hot
+    assert tt["centre"] == pytest.approx(0.7 / math.sqrt(3), abs=1e-4)
+    assert hot["centre"] == pytest.approx(math.sqrt(0.39), abs=1e-4)
+    assert tt["measured"] == hot["measured"] == 3
 
 
-def test_worst_picked_in_both_orders(pages):
-    results = calibration_runs.mismatch(CASES / "calibration_run")
+def test_worst_picked_in_both_orders(page):
+    assert calibration_runs.main(["--samples", "3", "--from", str(CASES / CASE)]) == 0
+    text = page.read_text()
 
-    # the larger trim comes first and negative at tt, last and negative at ff_hot
-    assert results["tt"]["trims"][5] == 31
-    assert results["ff_hot"]["trims"][10] == 29
-    assert results["tt"]["trim_ends"] == 1 and results["ff_hot"]["trim_ends"] == 0
-    assert results["tt"]["search_ends"] == 1 and results["ff_hot"]["search_ends"] == 0
-    assert results["tt"]["time_longest"] == pytest.approx(12.6)
-    assert results["ff_hot"]["time_longest"] == pytest.approx(11.2)
-    assert results["tt"]["time_mean"] == pytest.approx(12.5)
-
-    # the largest sigma lies low at tt and high at ff_hot
-    assert max(results["tt"]["sigmas"], key=results["tt"]["sigmas"].get) == 3
-    assert max(results["ff_hot"]["sigmas"], key=results["ff_hot"]["sigmas"].get) == 13
+    # the widest DNL lies in the first sample at tt and the last at ff_hot, the largest sigma low at tt and high at
+    # ff_hot
+    assert table_row("tt", 3, 0, 3, "0.487 (comparator 3)", 0, "0.404", "-0.200 to +0.200", 3) in text
+    assert table_row("ff_hot", 3, 0, 3, "0.487 (comparator 13)", 0, "0.624", "-0.140 to +0.267", 2) in text
 
 
-def test_mismatch_page(pages):
-    assert calibration_runs.main(["mismatch", "--from", str(CASES / "calibration_run")]) == 0
-    text = (pages / "mismatch.rst").read_text()
-    assert "Generated by ``python3 scripts/calibration_runs.py mismatch --from DIR``" in text
+def test_page_records_every_sample(page):
+    assert calibration_runs.main(["--samples", "3", "--from", str(CASES / CASE)]) == 0
+    text = page.read_text()
+    assert "Generated by ``python3 scripts/calibration_runs.py --from DIR``" in text
     assert "holds no record of the commit" in text
-    assert "   * - 3\n     - 0.600\n     - -25.000\n     - 5\n     - 0.300\n" in text
-    assert "   * - tt\n     - 3\n     - 0.600\n     - 1\n     - 0.150\n     - 31\n     - 1\n     - 12.50, 12.60\n     - 1\n" in text
-    assert "   * - ff_hot\n     - 3\n     - 0.900\n     - 1\n     - 0.300\n     - 29\n     - 0\n" in text
-    assert ("signoff took the preamplifier as layout extracted by Magic, and the ladder, latches and bias block as "
-            "schematics.") in " ".join(text.split())
-    assert "gave no value" not in text
+    assert "``make calibration-mismatch``, with 30 samples at each corner, has not been run" in flat(text)
+    assert ("signoff took the preamplifier as layout extracted by the project, and the bias block, ladder and latches "
+            "as schematics.") in flat(text)
+    assert table_row(2, "-0.138 to +0.224", "none", "+0.300", "6.980", 1, "missed (code path)") in text
+    assert "   * - 3\n     - 0.487\n     - +0.281\n     - met\n" in text
+    assert "the ramp (0.375 mV at tt and 0.497 mV at ff_hot)" in flat(text)
+    assert text.count("     - met\n") == 30 + 5
 
 
-def test_missing_sample_fails(tmp_path, pages):
-    run = copied(tmp_path, "calibration_run")
-    shutil.rmtree(log(run, "tt", 2).parent)
-    with pytest.raises(samples.SampleError, match="numbered"):
-        calibration_runs.mismatch(run)
-    assert calibration_runs.main(["mismatch", "--from", str(run)]) == 1
-    assert not (pages / "mismatch.rst").exists()
+def test_whole_run_is_not_called_unrun(page, monkeypatch):
+    monkeypatch.setattr(calibration_runs, "SAMPLES", 3)
+    assert calibration_runs.main(["--from", str(CASES / CASE)]) == 0
+    assert "has not been run" not in page.read_text()
+    assert "the 3 samples at each corner" in flat(page.read_text())
 
 
-def test_short_count_fails(tmp_path, pages):
-    run = copied(tmp_path, "calibration_run")
-    shutil.rmtree(log(run, "ff_hot", 3).parent)
-    with pytest.raises(samples.SampleError, match="2 samples at ff_hot, expected 3"):
-        calibration_runs.mismatch(run)
+def test_sigma_over_the_goal_is_a_miss(tmp_path, page):
+    run = copied(tmp_path)
+    edit(folder(run, "tt", 1) / "post.log", "transition_mv = -24.0000", "transition_mv = -23.5000")
+    edit(folder(run, "tt", 1) / "post.log", "dnl_lsb = 0.2000\ndnl_lsb = -0.2000", "dnl_lsb = 0.3000\ndnl_lsb = -0.3000")
+    assert calibration_runs.main(["--samples", "3", "--from", str(run)]) == 0
+    text = page.read_text()
+    assert "   * - 3\n     - 0.731\n     - +0.422\n     - missed\n" in text
+    assert "     - 0.731 (comparator 3)\n     - 1\n" in text
 
 
-def test_missing_corner_fails(tmp_path, pages):
-    run = copied(tmp_path, "calibration_run")
+def test_failed_and_missed_samples_are_listed(tmp_path, page):
+    run = copied(tmp_path)
+    failed = folder(run, "tt", 4)
+    failed.mkdir()
+    (failed / "run.log").write_text("Circuit: soave ramp\nError: no convergence in transient\n")
+    missed = folder(run, "ff_hot", 4)
+    missed.mkdir()
+    (missed / "post.log").write_text("error: no transition found to code 3\n")
+
+    # the page is written, with both kept and left out of the sigmas, and the failure fails the run
+    assert calibration_runs.main(["--samples", "4", "--from", str(run)]) == 1
+    text = page.read_text()
+    assert "   * - 4\n" + "     - \n" * 5 + "     - failed (Error: no convergence in transient)\n" in text
+    assert "   * - 4\n" + "     - \n" * 5 + "     - missed (no transition found to code 3)\n" in text
+    assert "   * - tt\n     - 4\n     - 1\n     - 3\n     - 0.487 (comparator 3)\n" in text
+    assert "   * - ff_hot\n     - 4\n     - 0\n     - 3\n     - 0.487 (comparator 13)\n" in text
+
+
+def test_a_miss_alone_does_not_fail_the_run(tmp_path, page):
+    run = copied(tmp_path)
+    for corner in ("tt", "ff_hot"):
+        folder(run, corner, 4).mkdir()
+        (folder(run, corner, 4) / "post.log").write_text("error: the ramp must reach both end codes, -8 and +7\n")
+    assert calibration_runs.main(["--samples", "4", "--from", str(run)]) == 0
+    assert page.read_text().count("missed (the ramp must reach both end codes, -8 and +7)") == 2
+
+
+def test_fewer_than_two_measured_gives_no_sigma(tmp_path, page):
+    run = copied(tmp_path)
+    for number in (2, 3):
+        (folder(run, "ff_hot", number) / "post.log").write_text("error: codes.txt: no such table\n")
+    assert calibration_runs.main(["--samples", "3", "--from", str(run)]) == 1
+    text = page.read_text()
+    assert "   * - ff_hot\n     - 3\n     - 2\n     - 1\n     - none\n     - none\n     - none\n" in text
+    assert "     - none\n     - -2.184\n     - not judged\n" in text
+
+
+def test_corners_from_two_folders(tmp_path, page):
+    run = copied(tmp_path)
+    other = tmp_path / "other" / "spec" / "ramp_calibrated"
+    other.mkdir(parents=True)
     for number in (1, 2, 3):
-        shutil.rmtree(log(run, "ff_hot", number).parent)
-    assert calibration_runs.main(["mismatch", "--from", str(run)]) == 1
+        shutil.move(folder(run, "ff_hot", number), other / f"ff_hot_sample_{number}")
+    assert calibration_runs.main(["--samples", "3", "--from", str(run), str(tmp_path / "other")]) == 0
+    assert "0.487 (comparator 13)" in page.read_text()
+
+    # a corner held twice is ambiguous
+    shutil.copytree(folder(run, "tt", 1), other / "tt_sample_1")
+    assert calibration_runs.main(["--samples", "3", "--from", str(run), str(tmp_path / "other")]) == 1
+
+
+# broken records
+
+def test_missing_sample_fails(tmp_path, page):
+    run = copied(tmp_path)
+    shutil.rmtree(folder(run, "tt", 2))
+    with pytest.raises(samples.SampleError, match="numbered"):
+        calibration_runs.gather([run], 3)
+    assert calibration_runs.main(["--samples", "3", "--from", str(run)]) == 1
+    assert not page.exists()
+
+
+def test_short_count_or_missing_corner_fails(tmp_path, page):
+    run = copied(tmp_path)
+    with pytest.raises(samples.SampleError, match="3 samples at tt, expected 4"):
+        calibration_runs.gather([run], 4)
+    for number in (1, 2, 3):
+        shutil.rmtree(folder(run, "ff_hot", number))
+    assert calibration_runs.main(["--samples", "3", "--from", str(run)]) == 1
+    assert not page.exists()
+
+
+def test_sample_without_any_log_fails(tmp_path):
+    run = copied(tmp_path)
+    (folder(run, "ff_hot", 2) / "post.log").unlink()
+    with pytest.raises(samples.SampleError, match="neither post.log nor run.log"):
+        calibration_runs.gather([run], 3)
 
 
 @pytest.mark.parametrize("old, new", [
-    ("threshold4_mv = -20.30000", "threshold4_mv = -2O.30000"),
-    ("threshold4_mv = -20.30000", "threshold4_mv = nan"),
-    ("trim_ends = 1", "trim_ends = 0"),
-    ("trim7 = -1", "trim7 = -1.5"),
-    ("centre_mv = -0.15000", "centre_mv = -0.16000"),
-    ("calibration_us = 12.400", "calibration_us 12.400"),
-])
-def test_garbled_line_fails(tmp_path, pages, old, new):
-    run = copied(tmp_path, "calibration_run")
-    edit(log(run, "tt", 1), old, new)
-    with pytest.raises(samples.SampleError):
-        calibration_runs.mismatch(run)
-
-
-@pytest.mark.parametrize("line", ["trim7 = -1\n", "threshold15_mv = 34.70000\n", "search_ends = 0\n"])
-def test_missing_figure_fails(tmp_path, pages, line):
-    run = copied(tmp_path, "calibration_run")
-    edit(log(run, "tt", 1), line, "")
-    with pytest.raises(samples.SampleError, match="expected one value"):
-        calibration_runs.mismatch(run)
-
-
-def test_figure_printed_twice_fails(tmp_path, pages):
-    run = copied(tmp_path, "calibration_run")
-    edit(log(run, "ff_hot", 2), "trim7 = 1\n", "trim7 = 1\ntrim7 = 1\n")
-    with pytest.raises(samples.SampleError, match="found 2"):
-        calibration_runs.mismatch(run)
-
-
-def test_failed_sample_fails(tmp_path, pages):
-    run = copied(tmp_path, "calibration_run")
-    log(run, "tt", 3).write_text("error: an output difference of 90.00 mV lies beyond the transfer\n")
-    with pytest.raises(samples.SampleError, match="the sample failed"):
-        calibration_runs.mismatch(run)
-
-
-def test_disagreement_with_signoff_fails(tmp_path, pages):
-    run = copied(tmp_path, "calibration_run")
-    edit(log(run, "ff_hot", 1), "threshold2_mv = -30.30000", "threshold2_mv = -30.40000")
-    with pytest.raises(samples.SampleError, match="values.csv"):
-        calibration_runs.mismatch(run)
-    (run / "spec" / "values.csv").unlink()
-    with pytest.raises(samples.SampleError, match="no such file"):
-        calibration_runs.mismatch(run)
-
-
-def test_row_without_value_named_on_the_page(tmp_path, pages):
-    run = copied(tmp_path, "calibration_run")
-    edit(run / "spec" / "values.csv", 'calibrated_threshold_12,"tt, sigma', 'calibrated_threshold_12,"tt,sigma')
-    assert calibration_runs.main(["mismatch", "--from", str(run)]) == 0
-    assert "signoff gave no value to calibrated_threshold_12 at tt" in " ".join((pages / "mismatch.rst").read_text().split())
-
-
-def test_missing_cells_fails(tmp_path, pages):
-    run = copied(tmp_path, "calibration_run")
-    (log(run, "ff_hot", 1).parent / "cells.spice").unlink()
-    with pytest.raises(samples.SampleError, match="cells.spice"):
-        calibration_runs.mismatch(run)
-
-
-# calibrated ramps
-
-def test_ramp_samples_kept_with_their_misses(pages):
-    results = calibration_runs.ramps(CASES / "ramp_run")
-    good, missing, failed, wide = results["tt"] + results["ff_hot"]
-    assert calibration_runs.good(good) and good["dnl"][-7] == pytest.approx(0.2) and good["dnl"][6] == pytest.approx(0.1)
-    assert missing["missing"] == [2] and not calibration_runs.good(missing)
-    assert failed["failure"] == "no transition found to code 3" and not calibration_runs.good(failed)
-    assert wide["missing"] == [] and wide["code_path_faults"] == 2 and not calibration_runs.good(wide)
-    assert calibration_runs.ramp_cells(wide)[:2] == ["-0.600 to +0.600", "none"]
-    assert calibration_runs.ramp_cells(good)[:3] == ["-0.200 to +0.200", "none", "5.000"]
-
-
-def test_ramps_page_records_every_sample(pages):
-    assert calibration_runs.main(["ramps", "--from", str(CASES / "ramp_run")]) == 0
-    text = (pages / "ramps.rst").read_text()
-    assert "   * - tt\n     - 2\n     - 1\n     - 0\n" in text
-    assert "   * - ff_hot\n     - 2\n     - 0\n     - 1\n" in text
-    assert "extractor failed (no transition found to code 3)" in text
-    assert "     - +2\n" in text
-    assert text.count("     - miss\n") == 3 and text.count("     - good\n") == 1
-
-
-@pytest.mark.parametrize("old, new", [
-    ("code_path_faults = 0\n", ""),
+    ("transition_mv = -24.0000", "transition_mv = -2A.0000"),
+    ("transition_mv = -24.0000", "transition_mv = nan"),
+    ("transition_mv = -24.0000\n", ""),
     ("dnl_lsb = 0.2000", "dnl_lsb = 0.3000"),
-    ("mean_lsb_mv = 5.0000", "mean_lsb_mv = 5,0000"),
+    ("mean_lsb_mv = 5.0000", "mean_lsb_mv = 5.5000"),
+    ("centre_mv = 0.0000", "centre_mv = -0.4000"),
+    ("centre_mv = 0.0000\n", ""),
+    ("code_path_faults = 0\n", ""),
+    ("code_path_faults = 0", "code_path_faults = 0.5"),
+    ("code_path_edges = 262", "code_path_edges = 0"),
     ("mean_lsb_mv = 5.0000", "mean_lsb_mv = 5.0000\nsegmentation fault"),
+    ("code_path_faults = 0", "code_path_faults = 0\ncode_path_faults = 0"),
 ])
-def test_unreadable_ramp_fails(tmp_path, pages, old, new):
-    run = copied(tmp_path, "ramp_run")
-    edit(run / "spec" / "ramp_calibrated" / "tt_sample_1" / "post.log", old, new)
-    assert calibration_runs.main(["ramps", "--from", str(run)]) == 1
+def test_garbled_record_fails(tmp_path, page, old, new):
+    run = copied(tmp_path)
+    edit(folder(run, "tt", 1) / "post.log", old, new)
+    with pytest.raises(samples.SampleError):
+        calibration_runs.gather([run], 3)
+    assert calibration_runs.main(["--samples", "3", "--from", str(run)]) == 1
+    assert not page.exists()
 
 
-def test_ramp_other_error_or_missing_log_fails(tmp_path, pages):
-    run = copied(tmp_path, "ramp_run")
-    folder = run / "spec" / "ramp_calibrated" / "ff_hot_sample_1"
-    (folder / "post.log").write_text("error: codes.txt: no such table\n")
-    with pytest.raises(samples.SampleError, match="no such table"):
-        calibration_runs.ramps(run)
-    (folder / "post.log").unlink()
-    with pytest.raises(samples.SampleError, match="no such file"):
-        calibration_runs.ramps(run)
-    shutil.rmtree(folder)
-    assert calibration_runs.main(["ramps", "--from", str(run)]) == 1
+def test_missing_cells_fails(tmp_path):
+    run = copied(tmp_path)
+    (folder(run, "ff_hot", 1) / "cells.spice").unlink()
+    with pytest.raises(samples.SampleError, match="cells.spice"):
+        calibration_runs.gather([run], 3)
+
+
+def test_netlists_read_the_signoff_header():
+    found = samples.netlists(folder(CASES / CASE, "tt", 1))
+    assert found == {"soave_preamp": "extracted by the project", "soave_bias": "schematic",
+                     "soave_ladder": "schematic", "soave_latch": "schematic"}

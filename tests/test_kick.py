@@ -65,9 +65,9 @@ def test_kick_without_a_falling_edge_fails(tmp_path):
 
 def test_kick_short_of_the_window_fails(tmp_path):
     body = BENCH.read_text()
-    assert "tran 0.1n 1.2u" in body
+    assert "tran 2n 1.2u" in body
     with pytest.raises(kit.SimulationError):
-        kick_figures(tmp_path, stand_in(PULSES), body.replace("tran 0.1n 1.2u", "tran 0.1n 0.9u"))
+        kick_figures(tmp_path, stand_in(PULSES), body.replace("tran 2n 1.2u", "tran 2n 0.9u"))
 
 
 def test_kick_cell_without_its_pins_fails(tmp_path):

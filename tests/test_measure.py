@@ -134,6 +134,35 @@ def test_dnl_command_fails_on_a_short_ramp(tmp_path, capsys):
     assert "both end codes" in capsys.readouterr().err
 
 
+def converter_ramp(offset, count=961, span=48e-3, lsb=5e-3):
+    """A rising ramp through a converter whose thresholds sit at (k - 8) x lsb + offset, as the macro's do."""
+    inputs = [-span + 2 * span * n / (count - 1) for n in range(count)]
+    return inputs, [max(-8, min(7, math.floor((value - offset) / lsb))) for value in inputs]
+
+
+@pytest.mark.parametrize("offset", [1.2e-3, -1.2e-3])
+def test_centre_known_answer_and_sign(offset):
+    levels = dnl.transitions(*converter_ramp(offset))
+    assert dnl.centre(levels) == pytest.approx(offset, abs=0.06e-3)
+    assert levels[-7] == pytest.approx(-35e-3 + offset, abs=0.06e-3)
+
+
+def test_centre_needs_the_transition_to_code_0():
+    levels = levels_with_one_wide_step()
+    del levels[0]
+    with pytest.raises(codes.CodeError, match="code 0"):
+        dnl.centre(levels)
+
+
+@pytest.mark.parametrize("offset", [2.0e-3, -2.0e-3])
+def test_dnl_command_prints_the_centre(tmp_path, capsys, offset):
+    inputs, values = converter_ramp(offset, count=97)
+    path = synthetic.table(tmp_path / "codes.txt", values, inputs)
+    assert dnl.main([str(path), "1.8", "9.8e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if line.startswith("centre"))
+    assert float(printed["centre_mv"]) == pytest.approx(offset * 1e3, abs=0.5)
+
+
 # code reader
 
 def test_codes_are_read_at_the_falling_edge_with_the_previous_input(tmp_path):

@@ -3,7 +3,8 @@ import math
 import pytest
 
 from soave import model
-from soave.codes import read_table
+from soave.codes import read_table, value_at
+from soave.dnl import CODES, transitions
 from tests.test_measure import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -165,6 +166,178 @@ def test_levels_follow_the_equations():
     values["scale"] = 4.0
     with pytest.raises(model.ModelError, match="beyond the output swing"):
         model.levels(values)
+
+
+# staircase
+
+EVEN = [(k - 8) * 5e-3 for k in range(1, 16)]
+
+
+def comparator_codes(sequence, levels):
+    return [(value, sum(value > level for level in levels) - 8) for value in sequence]
+
+
+def test_staircase_known_answer():
+    predicted = EVEN[:9] + [8e-3] + EVEN[10:]
+    sequence, windows = model.staircase(predicted, 0.5e-3, 0.048)
+    assert windows[-7] == (pytest.approx(-36.5e-3), pytest.approx(-33.5e-3))
+    assert windows[2] == (pytest.approx(6.5e-3), pytest.approx(9.5e-3))
+    assert sequence[:12] == [-0.048] * 12 and sequence[-2:] == [0.048] * 2
+    assert sequence[12:19] == pytest.approx([(-36.5 + 0.5 * k) * 1e-3 for k in range(7)])
+    assert sequence[19] == pytest.approx(-31.5e-3)
+
+    # the windows of codes +1 and +2 merge into one run of 13 levels from 3.5 to 9.5 mV
+    merged = sequence.index(pytest.approx(3.5e-3))
+    assert sequence[merged:merged + 13] == pytest.approx([(3.5 + 0.5 * k) * 1e-3 for k in range(13)])
+    assert sequence[merged + 13] == pytest.approx(13.5e-3)
+    assert len(sequence) == 12 + 13 * 7 + 13 + 2
+    assert all(b > a for a, b in zip(sequence[11:-2], sequence[12:-1]))
+
+
+def test_staircase_ends_beyond_the_outer_windows():
+    sequence, windows = model.staircase(EVEN, 0.5e-3, 0.030)
+    assert sequence[0] == pytest.approx(-41.5e-3)
+    assert sequence[-1] == pytest.approx(41.5e-3)
+    assert sequence[0] < windows[-7][0] and sequence[-1] > windows[7][1]
+
+
+def test_staircase_rounds_the_window_up_to_whole_steps():
+    _, windows = model.staircase(EVEN, 0.4e-3, 0.048)
+    assert windows[0] == (pytest.approx(-1.6e-3), pytest.approx(1.6e-3))
+    assert model.staircase(EVEN, 0.5e-3, 0.048)[1][0] == (pytest.approx(-1.5e-3), pytest.approx(1.5e-3))
+
+
+def test_staircase_in_either_order():
+    assert model.staircase(EVEN[::-1], 0.5e-3, 0.048) == model.staircase(EVEN, 0.5e-3, 0.048)
+
+
+def test_staircase_refuses_flat_or_short_levels():
+    with pytest.raises(model.ModelError, match="do not rise"):
+        model.staircase([0.0] * 15, 0.5e-3, 0.048)
+    with pytest.raises(model.ModelError, match="15 predicted levels"):
+        model.staircase(EVEN[:14], 0.5e-3, 0.048)
+
+
+def measured(sequence, levels):
+    return transitions(*zip(*comparator_codes(sequence, levels)))
+
+
+def test_transition_inside_and_just_outside_its_window():
+    sequence, windows = model.staircase(EVEN, 0.5e-3, 0.048)
+    modelled = measured(sequence, EVEN)
+    inside = measured(sequence, EVEN[:10] + [EVEN[10] + 1.4e-3] + EVEN[11:])
+    assert model.transition_error(modelled, inside, windows)[0] == pytest.approx(0.2)
+    above = measured(sequence, EVEN[:10] + [EVEN[10] + 1.6e-3] + EVEN[11:])
+    assert above[3] == pytest.approx(EVEN[10] + 2.5e-3)
+    assert model.transition_error(modelled, above, windows)[0] >= 0.3
+    below = measured(sequence, EVEN[:10] + [EVEN[10] - 1.6e-3] + EVEN[11:])
+    assert model.transition_error(modelled, below, windows)[0] >= 0.3
+
+
+def test_transition_outside_its_window_with_a_larger_transistor_lsb():
+    _, windows = model.staircase(EVEN, 0.5e-3, 0.048)
+    modelled = dict(zip(CODES, EVEN))
+    wider = modelled | {-7: -36.4e-3, 7: 36.4e-3, 3: 16.51e-3}
+    assert model.transition_error(modelled, wider)[0] == pytest.approx(1.51 / 5.2)
+    assert model.transition_error(modelled, wider, windows)[0] == pytest.approx(0.3)
+
+
+def test_transition_error_worst_of_window_codes_in_both_orders():
+    _, windows = model.staircase(EVEN, 0.5e-3, 0.048)
+    modelled = dict(zip(CODES, EVEN))
+    first = modelled | {-3: -15e-3 + 2.25e-3, 5: 25e-3 - 2.75e-3}
+    second = modelled | {-3: -15e-3 + 2.75e-3, 5: 25e-3 - 2.25e-3}
+    assert model.transition_error(modelled, first, windows)[0] == pytest.approx(0.55)
+    assert model.transition_error(modelled, second, windows)[0] == pytest.approx(0.55)
+
+
+def test_model_transition_outside_its_window_fails():
+    _, windows = model.staircase(EVEN, 0.5e-3, 0.048)
+    transistor = dict(zip(CODES, EVEN))
+    with pytest.raises(model.ModelError, match="outside its window"):
+        model.transition_error(transistor | {0: 1.6e-3}, transistor, windows)
+
+
+def test_missing_code_fails():
+    sequence, _ = model.staircase(EVEN, 0.5e-3, 0.048)
+    taken = comparator_codes(sequence, EVEN)
+    model.every_code(taken, "the transistors")
+    with pytest.raises(model.ModelError, match="never gave code 2"):
+        model.every_code([(value, 3 if code == 2 else code) for value, code in taken], "the transistors")
+
+
+def test_inputs_follow_the_staircase():
+    sequence, _ = model.staircase(EVEN, 0.5e-3, 0.048)
+    model.follow(sequence, [value + 1e-9 for value in sequence], "the model")
+    with pytest.raises(model.ModelError, match="at clock 12"):
+        model.follow(sequence, sequence[:12] + sequence[11:-1], "the model")
+    with pytest.raises(model.ModelError, match="made 20 decisions"):
+        model.follow(sequence, sequence[:20], "the transistors")
+
+
+def pwl_at(text, moment):
+    words = text[text.index("pwl(") + 4:text.index(")")].replace("+", " ").split()
+    times = [float(word.removesuffix("n")) * (1e-9 if word.endswith("n") else 1.0) for word in words[::2]]
+    values = [float(word) for word in words[1::2]]
+    return value_at(times, values, min(moment, times[-1]))
+
+
+def test_source_settles_each_level_before_its_falling_edge(tmp_path):
+    sequence = [-0.048] * 3 + [-0.0105, -0.0100, 0.004, 0.048]
+    stop = model.write_source(sequence, tmp_path / "staircase.spice")
+    text = (tmp_path / "staircase.spice").read_text()
+    assert stop == pytest.approx(710e-9)
+    assert ".csparam staircase_stop = 710n" in text
+    for index, level in enumerate(sequence):
+        for moment in (1, 50, 56):
+            assert pwl_at(text, (moment + 100 * index) * 1e-9) - 0.6 == pytest.approx(level, abs=1e-9)
+
+
+def test_levels_file_round_trip(tmp_path):
+    sequence, _ = model.staircase(EVEN, 0.5e-3, 0.048)
+    model.write_levels(sequence, tmp_path / "levels.txt")
+    assert model.read_levels(tmp_path / "levels.txt") == pytest.approx(sequence, abs=1e-9)
+
+
+def test_levels_file_missing_or_garbled(tmp_path):
+    with pytest.raises(model.ModelError, match="no such file"):
+        model.run_model(tmp_path, CASES / "model_quiet.txt", 0.048, levels=tmp_path / "none.txt")
+    with pytest.raises(model.ModelError, match="levels_garbled.txt:3: not one number"):
+        model.read_levels(CASES / "levels_garbled.txt")
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(model.ModelError, match="no levels"):
+        model.read_levels(tmp_path / "empty.txt")
+    (tmp_path / "nan.txt").write_text("-0.01\nnan\n")
+    with pytest.raises(model.ModelError, match="not finite"):
+        model.read_levels(tmp_path / "nan.txt")
+
+
+def test_model_testbench_refuses_a_garbled_levels_file(tmp_path):
+    with pytest.raises(model.ModelError, match="unreadable line"):
+        model.run_model(tmp_path, CASES / "model_quiet.txt", 0.048, clocks=5,
+                        extra=(f"+levels={CASES / 'levels_garbled.txt'}",))
+
+
+def test_model_on_the_staircase(tmp_path):
+    predicted = model.levels(model.read_parameters(CASES / "model_quiet.txt"))
+    step = 0.375e-3
+    sequence, windows = model.staircase(predicted, step, 0.048)
+    model.write_levels(sequence, tmp_path / "staircase.txt")
+    rows = model.run_model(tmp_path, CASES / "model_quiet.txt", 0.048, levels=tmp_path / "staircase.txt", every=True)
+    model.follow(sequence, [level for _, level, _, _ in rows], "the model")
+    taken = [(level, code) for _, level, code, ready in rows if ready]
+    model.every_code(taken, "the model")
+    found = transitions(*zip(*taken))
+    for code, level in zip(CODES, predicted):
+        assert found[code] == pytest.approx(level, abs=0.51 * step)
+        assert windows[code][0] < found[code] < windows[code][1]
+
+
+def test_model_on_the_linear_ramp(tmp_path):
+    taken = model.run_model(tmp_path, CASES / "model_quiet.txt", 0.048)
+    assert len(taken) >= 250
+    assert [level for level, _ in taken[-2:]] == pytest.approx([0.048] * 2)
+    assert transitions(*zip(*taken))[0] == pytest.approx(0.0, abs=0.375e-3)
 
 
 # code density

@@ -1,13 +1,14 @@
-* The cells of bench calibration
-* soave_preamp, extracted by Magic
+* The cells of bench ramp_calibrated
+* soave_preamp, extracted by the project
+* soave_preamp
 .subckt soave_preamp VDDA VSSA VIN VREF OUTP OUTN VBP EN ENB
+.ends
+* soave_bias
+.subckt soave_bias VDDA VSSA IBIAS EN ENB VBP VTRIM
 .ends
 * soave_ladder
 .subckt soave_ladder VDDA VSSA VBP
 .ends
 * soave_latch
 .subckt soave_latch VDDA VSSA INP INN OUT
-.ends
-* soave_bias
-.subckt soave_bias VDDA VSSA IBIAS EN ENB VBP VTRIM
 .ends
