@@ -29,9 +29,13 @@ cells/soave.spice: scripts/make_top.py
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# CPU time of each whole signoff run, its children's included, beside the minutes of every bench's runs
+TIMED = /usr/bin/time -f "%C: %U s user, %S s system, %e s wall"
+
 signoff: build
-	$(SIGNOFF) run signoff/soave_preamp.toml
-	$(SIGNOFF) run signoff/soave.toml
+	$(TIMED) $(SIGNOFF) run signoff/soave_preamp.toml
+	$(TIMED) $(SIGNOFF) run signoff/soave.toml
+	$(PYTHON) scripts/bench_minutes.py build/signoff/soave_preamp build/signoff/soave
 
 test: build unit signoff
 

@@ -1,8 +1,11 @@
-soave ramp, calibrated: calibration from power-up, then 256 clocks over +-48 mV scaled by absolute temperature
+soave ramp, calibrated: calibration from power-up, then 224 clocks over +-42 mV scaled by absolute temperature
 .include fixture.spice
 .include ../cells/soave.spice
 * KLU, which ran a 2 us slice of the ramp in 78 s against 111 s with the default solver
 .options klu
+* A ramp step is 0.075 LSB, and reltol 1e-3 moved no transition at tt and two at ff_hot by one step against
+* 1e-4 with 0.5 ns steps (doc/notes/transient-cost.rst), at half the time of 2e-4.
+.options reltol=1e-3
 
 * the whole macro: bias block, preamplifier, ladder and the 15 latches with their trims, every latch on the
 * preamplifier's outputs, and the logic through d_cosim, which calibrates the latches from power-up
@@ -14,16 +17,17 @@ vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 * CAL registered at 200 ns, with EN, so the calibration first waits for the wake count
 vcal cal 0 pwl(0 0 120n 0 121n {vdd})
 
-* the span follows the lsb, which grows with absolute temperature
-* the ramp starts once the calibration has ended
-.param ramp_start = 5.0u
-.param ramp_time = 25.6u
-bin_source vin_s 0 v = 0.6 + 48m * (temper + 273.15) / 300.15 * (2 * min(max(time - ramp_start, 0), ramp_time) / ramp_time - 1)
+* The span follows the lsb, which grows with absolute temperature. Its step is the ramp bench's, 0.375 mV at tt,
+* over the outer transitions (about 37.5 mV at tt and 42 mV at ff_hot) with a clear margin, because the rows run
+* at tt and ff_hot alone. The ramp starts 0.2 us after READY rises from the calibration.
+.param ramp_start = 4.4u
+.param ramp_time = 22.4u
+bin_source vin_s 0 v = 0.6 + 42m * (temper + 273.15) / 300.15 * (2 * min(max(time - ramp_start, 0), ramp_time) / ramp_time - 1)
 
 .control
 save v(clk) v(en) v(rst_n) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s)
 save v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
-tran 2n 30.9u
+tran 2n 27.1u
 let input = v(vin_s) - 0.6
 set wr_singlescale
 set wr_vecnames

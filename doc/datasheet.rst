@@ -114,7 +114,7 @@ row below is met at each corner it names. The kick rows are stretch rows, printe
      - ff_hot
      - ff_hot_rhigh
      - Limit
-   * - Code faults over a 128-clock ramp after calibration (missing codes, reversals, wrong end codes)
+   * - Code faults over a 64-clock ramp after calibration (missing codes, reversals, wrong end codes)
      - transistors, extracted
      - 0
      - 0
@@ -341,64 +341,53 @@ comparator's offset drawn at 15 mV sigma at the latch, trim steps of 2.5 mV with
 at 0.3 step rms, every trim of 40 further seed pairs ended within one step of the best trim (0 of 2400 more than a
 step away).
 
-On transistors the calibration bench (soave/calibration.py, benches/calibration/) simulates the bias block, the
-preamplifier, the ladder and the 15 latches with the logic co-simulated. Each latch's signal pair is driven by a
-source of its own at the preamplifier's output common mode through its share of the output node, so that after
-the calibration all 15 thresholds are bisected at once, to 0.1 mV at the latch, and referred to VIN by the
-preamplifier's transfer of the same mismatch draw. The search runs in one deck, and a second deck starts again with
-the trims that it left, as a later EN does, because ngspice crashed on a stopped transient that holds d_cosim
-(doc/notes/cosim-stop.rst). Its rows run 10 mismatch samples at tt and ff_hot in CI, and ``make
-calibration-mismatch`` runs 30. In the CI run named at the top this bench failed on its clone's path
-(doc/notes/cosim-path-case.rst). The mended bench ran with ``signoff sim signoff/soave.toml calibration --corner
-tt,ff_hot --samples 10`` in a fresh clone of commit a6ec143, and the 30-sample run has not run whole (it was stopped after 8 samples at tt
-for machine time, with the same figures as these for those samples).
+On transistors the calibrated figures come from the converter as it runs: the bias block, the preamplifier, the
+ladder and the 15 latches on the preamplifier's outputs, with the logic co-simulated, VIN through 600 ohm and VREF
+through 10 ohm. The logic calibrates from power-up (CAL with EN), and a ramp at the ramp bench's step, 224 clocks
+over ±42 mV x T / 300.15 K, then starts at 4.4 us, 0.2 us after READY (benches/ramp_calibrated.sp). The transitions give the DNL against the mean step, the
+window-centre offset (the transition to code 0) and every code, and the registered codes are checked against the
+latches' decisions. These rows run 2 mismatch samples at tt and 2 at ff_hot in CI, every sample held, because each
+sample is a 27 us transient of the macro with its logic.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, 10 samples
-     - ff_hot, 10 samples
+     - tt, 2 samples
+     - ff_hot, 2 samples
      - Limit
-   * - Threshold sigma after calibration, least to largest comparator
-     - 0.36 to 0.97 mV
-     - 0.32 to 0.85 mV
-     - 0.5 mV each (pending)
-   * - Comparators over 0.5 mV
-     - 11 of 15
-     - 14 of 15
-     - -
-   * - Window-centre offset sigma after calibration
-     - 0.39 mV
-     - 0.56 mV
-     - 0.5 mV (pending at ff_hot)
-   * - DNL between the calibrated thresholds, every sample
-     - -0.31 to 0.35 LSB
-     - -0.35 to 0.41 LSB
+   * - DNL against the mean step after calibration, every sample
+     - -0.222 to 0.202 LSB
+     - -0.250 to 0.250 LSB
      - ±0.5 LSB
-   * - Largest trim, bisections at a bracket end
-     - 7 units, 0
-     - 16 units, 0
-     - 30 units, 0
-   * - Calibration time, CAL with EN to READY
-     - 3.98 us
-     - 3.98 us
-     - 20 us
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+   * - Window-centre offset after calibration, every sample
+     - 0.0019 mV
+     - 0.0025 mV
+     - ±1.5 mV
+   * - Registered codes unlike the latches' decoded decisions
+     - 0
+     - 0
+     - 0
 
-The DNL between the calibrated thresholds stays within ±0.41 LSB in every sample, where the uncalibrated model
-draws kept it within ±0.5 LSB in only 7.1% (tt) and 0.5% (ff_hot) of converters. The thresholds themselves miss
-the 0.5 mV sigma at most comparators, and the window centre misses it at ff_hot. A straight line fitted to each tt sample's 15
-thresholds moved by up to 0.5 mV at the centre and by up to 0.09 mV a comparator in slope: the preamplifier's own
-offset moves every threshold alike, and the ladder's current against the preamplifier's mirror diode scales them
-all, a gain error that no comparator's trim can see. About the line each latch kept about 0.4 mV sigma, from its
-one-sided step (the search stops within a step on one side of its toggle point) and from the common mode and kick,
-which differ between the calibration, with both pairs on the taps, and conversion. The rows stand in
-signoff/pending. A larger ladder source and diode for the gain, and a finer trim for the latch, are the next
-attempts.
+The figures above come from ``signoff sim signoff/soave.toml ramp_calibrated --corner tt --samples 2`` and the
+same at ff_hot, on commit f94d79f with the changes of the next commit, tt at reltol 1e-3 and ff_hot at 2e-4.
+Both centres fell within the ramp step about 0 mV (0.375 mV at tt, 0.497 mV at ff_hot) in every sample, so a
+centre sigma below a step cannot be read from this ramp.
 
-Drift (calibrated at 27 C and 1.8 V, thresholds found again at the corner, ``make calibration-drift``), the
-256-clock ramp after calibration over mismatch samples (``make calibrated-ramps``) and the model's yield with the
-calibrated residuals (``make model-yield-calibrated``) are built and have not run yet.
+``make calibration-mismatch`` runs the same bench over 30 samples at tt and ff_hot and gives, for each
+comparator, the sigma over the samples of its threshold less its sample's fitted line (each sample's 15 transitions
+fitted by least squares to a + b (k - 8), so that its offset and gain, and then the nominal transfer's own bow,
+drop out), with 0.5 mV as the goal, and the centre's sigma (doc/calibration_mismatch.rst). That record has not run
+at 30 samples. Read from the two CI-sized samples above, the residual sigma reached 0.82 mV at tt (5 comparators of
+15 over 0.5 mV) and 0.75 mV at ff_hot (one over), and one ramp step alone adds about 0.11 to 0.14 mV rms to each.
+
+The drift of the calibrated thresholds with temperature and supply, and the model's yield with the calibrated
+residuals (``make model-yield-calibrated``), have not run. The drift bench that drove every latch from a source of
+its own is retired, and a drift through VIN is not built.
 
 Real-number model
 -----------------
@@ -415,8 +404,11 @@ the wake time constant.
 The model bench takes every parameter from block runs of the same corner through signoff's models and netlists:
 the .dc transfer and .noise of the analog part with the latches in reset, a clocked transient that reads the taps
 after 8 clocks and bisects comparator 15 to 0.08 mV for the scale, and a transient from power-down for wake-up.
-The model then runs on the ramp of the ramp bench, and a transistor ramp of the analog part of its own is read
-from the thermometer. The offsets are zero in these runs.
+The model and the analog part of the transistors then run on one staircase of the input, which spends its clocks
+in a window of ±0.3 LSB about each of the model's predicted transitions, at the ramp bench's step, and jumps
+between the windows. Both sets of transitions are read the same way, the transistors' from the thermometer, and
+a transistor transition outside its window reads as an error of at least 0.3 LSB, because the next level is the
+next window's first. The offsets are zero in these runs.
 
 .. list-table::
    :header-rows: 1

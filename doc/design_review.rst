@@ -273,9 +273,9 @@ added T1 to T6.
      - Every latch has a 5-bit sign-magnitude current trim into XN or XP, and a foreground calibration started by
        CAL switches every latch's signal pair onto its own tap pair and searches all 15 trims at once. The trims
        are held on VDDD while EN is low.
-     - calibration bench (calibrated threshold rows, 10 samples in CI, 30 in make calibration-mismatch); convert
-       bench at every corner (calibration time, trim range, codes after it); make calibrated-ramps; make
-       model-yield-calibrated
+     - rows calibrated_dnl and calibrated_centre_offset on the ramp after calibration through VIN (2 samples at
+       tt and ff_hot in CI, 30 in make calibration-mismatch); convert bench at every corner (calibration time,
+       trim range, codes after it); make model-yield-calibrated
    * - K2
      - The crossing run of e0ff577 read CODE[2] low over four codes at fs_hot, while an identical deck read every
        code, and no bench compared the co-simulated code with the latches that drive it.
@@ -309,7 +309,7 @@ added T1 to T6.
      - serious
      - The trim sources' drains stay on XP and XN in every state and each source is switched at its own source
        (doc/notes/latch-trim-capacitance.rst).
-     - latch_trim block bench; calibration bench
+     - latch_trim block bench; calibrated rows
    * - T2
      - A d_cosim output port wider than 32 bits made every transient of the macro with its logic more than ten
        times slower.
@@ -319,16 +319,16 @@ added T1 to T6.
    * - T3
      - ngspice crashed on a stop condition in a transient that holds d_cosim.
      - moderate
-     - The calibration bench runs the search to a fixed time and bisects the thresholds in a second deck whose
-       sources hold the trims the search left (doc/notes/cosim-stop.rst).
-     - calibration bench
+     - Every bench with the logic runs to a fixed time. The calibrated figures come from a ramp through VIN after
+       the calibration in the same transient (doc/notes/cosim-stop.rst).
+     - convert bench; calibrated rows
    * - T4
      - The shorter search takes one decision a trim step, 50 ns after the trim lines change, so a trim source
        that settles slowly would steer every step.
      - moderate
      - The two votes of 7 decisions after the search correct the result by one step. On transistors the
        calibrated rows and the convert bench show what is left.
-     - calibration bench; convert bench
+     - calibrated rows; convert bench
    * - T5
      - With its step at 1075 ns the wake bench's outer code was decided 75 ns after the step, before the input
        behind 600 ohm and the preamplifier's output had settled, and read 6 against a settled 7 at ss_cold.
@@ -339,5 +339,66 @@ added T1 to T6.
      - In a CI clone whose path held a capital letter every calibration sample failed, because ngspice
        lower-cased d_cosim's quoted path to the logic's program.
      - serious
-     - The bench links the program into each run folder under a lower-case name (doc/notes/cosim-path-case.rst).
-     - calibration bench in a clone with capitals in its path
+     - The bench linked the program into each run folder under a lower-case name
+       (doc/notes/cosim-path-case.rst). That bench is retired, and every bench with the logic is now a deck, which
+       signoff links into its run folder itself.
+     - every bench with the logic in a clone with capitals in its path
+
+The review of the calibration (run of b84d1c3) gave C1 to C6. C4 and C5 are mended. The others stay open, each
+with the fix that it needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The middle latch takes OUTP and OUTN crosswise, so in calibration all four of its gates stay on the
+       preamplifier's outputs and its trim cancels whatever VIN leaves it. Single-latch runs at tt left 0.83 mV
+       rms at the latch calibrated at VIN = VREF, 2.32 mV at -48 mV and 3.08 mV at -67 mV.
+     - serious
+     - Open. In calibration the middle latch's four gates go to the centre tap T0, and the datasheet states what
+       VIN may do during CAL.
+     - a centre-threshold row after calibrations at -60, 0 and +60 mV (to be built)
+   * - C2
+     - A trim set at 27 C and 1.8 V and used at ff, 125 C and 1.98 V left 9.3 mV rms at the latch (1.42 mV at VIN),
+       against 2.4 mV calibrated there and 13.5 mV uncalibrated.
+     - serious
+     - Open. The device group that carries the latch's drift is to be found and resized, and CAL's re-run rule
+       stated. The drift bench with per-latch sources is retired with C4, and the drift through VIN is not built.
+     - drift rows through VIN at ff_hot and ss_cold (to be built)
+   * - C3
+     - The search and its votes leave every threshold within one step on the side of its original offset, 0.575
+       step rms where rounding gives 0.29.
+     - moderate
+     - Open. A half-unit source switched in the sign's direction, so that the result rounds.
+     - encoder bench's share of trims within half a step (to be built)
+   * - C4
+     - The calibrated rows measured a case the converter never has: every latch's signal pair from a source of its
+       own, thresholds referred to VIN by the preamplifier's transfer, and per-comparator sigma rows that held the
+       preamplifier's offset and the ladder's gain.
+     - serious
+     - The per-latch sources are retired. The calibrated figures come from the macro as it runs: the logic
+       calibrates from power-up, then a 256-clock ramp through 600 ohm with every latch on the preamplifier's
+       outputs. make calibration-mismatch gives each comparator's sigma about its sample's fitted line.
+     - rows calibrated_dnl, calibrated_centre_offset and code_path_ramp_calibrated (2 samples at tt and ff_hot);
+       make calibration-mismatch (30 samples, doc/calibration_mismatch.rst)
+   * - C5
+     - The ramp bench ran into its 60-minute time-out at every corner on a clean clone, and the landing run took
+       89 minutes against the 30 aimed at.
+     - serious
+     - The extracted preamplifier's fingers are joined by m, every transient caps its step at 2 ns with gear at
+       reltol 2e-4 (1e-3 in the ramps), the model bench compares on a staircase about its own levels instead of
+       a second ramp, and the calibration bench's 20 runs gave way to four calibrated ramps
+       (doc/notes/transient-cost.rst).
+     - convergence runs in that note; CI run time and the README's minutes for each bench
+   * - C6
+     - The latch row kicks VIN behind 600 ohm by 25 to 41 mV peak to peak and VREF behind 10 ohm by 3 to 11 mV,
+       with input pairs sized for an offset that the trim now absorbs.
+     - moderate
+     - Open. Smaller latch input pairs where the trim's range allows, or isolation at the preamplifier's outputs.
+     - kick bench at every corner (stretch rows)

@@ -23,7 +23,8 @@ PAGE = ROOT / "doc" / "calibration_mismatch.rst"
 SIGMA_GOAL_MV = 0.5
 DNL_LIMIT = 0.5
 CENTRE_LIMIT_MV = 1.5
-CLOCKS = 256
+SPAN_MV = 84
+CLOCKS = 224
 BLOCKS = {"soave_preamp": "preamplifier", "soave_bias": "bias block", "soave_ladder": "ladder",
           "soave_latch": "latches"}
 
@@ -147,7 +148,7 @@ def netlisted(results):
 
 def ramp_step_mv(corner):
     """The ramp's step at the corner, 96 mV x T / 300.15 K over the clocks."""
-    return 96 * (kit.CORNERS[corner]["temp"] + 273.15) / 300.15 / CLOCKS
+    return SPAN_MV * (kit.CORNERS[corner]["temp"] + 273.15) / 300.15 / CLOCKS
 
 
 def number(value, form):
@@ -218,7 +219,7 @@ holds {" and ".join(f"{taken[corner]} at {corner}" for corner in CORNERS)}, so i
         state = fill(f"This page holds the {SAMPLES} samples at each corner of ``make calibration-mismatch``.")
     bench = fill(f"""Each mismatch sample runs the whole macro with one of signoff's fixed seeds: the bias block, the
 preamplifier, the ladder, the 15 latches with their trims, every latch on the preamplifier's outputs, and the logic
-through d_cosim. The logic calibrates the latches from power-up, and a rising ramp of 256 clocks over +-48 mV x T /
+through d_cosim. The logic calibrates the latches from power-up, and a rising ramp of 224 clocks over +-42 mV x T /
 300.15 K (0.075 LSB a clock) then drives VIN through 600 ohm. soave.dnl finds the transitions from the codes read
 with READY high, and comparator k's threshold is the transition to code k - 8. In these runs {netlisted(results)}""")
     steps = " and ".join(f"{ramp_step_mv(corner):.3f} mV at {corner}" for corner in CORNERS)

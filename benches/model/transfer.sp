@@ -8,7 +8,7 @@ vin_source vin_s 0 dc 0.6 ac 1
 
 .control
 * +-80 mV covers the window's ends at 125 C with a margin
-dc vin_source 0.52 0.68 0.25m
+dc vin_source 0.52 0.68 0.5m
 let input = v(vin_s) - 0.6
 let output = v(xdut.outp) - v(xdut.outn)
 set wr_singlescale

@@ -1,0 +1,129 @@
+Where the macro's transient time went
+====================================
+
+With the offset trim and the logic in d_cosim the whole signoff run outgrew CI. The ramp bench of commit b84d1c3
+took 50 minutes at tt and 47 at ff_hot here (a 256-clock ramp, 27.1 us, with seven other runs on the machine),
+and a clean clone elsewhere ran it into its 60-minute time-out at every corner.
+
+Slices
+------
+
+The cost was taken apart on 1.2 us of the ramp deck at tt, from power-up, one ngspice run a slice. The time of a
+run moved by up to 20% with the load on the machine, so the table gives ngspice's own counts of time points and
+Newton iterations beside it. Every row except the first uses the extracted preamplifier with its fingers joined
+(below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Time points
+     - Iterations
+     - Seconds
+   * - macro and logic, gear at 1e-4, 0.5 ns, preamplifier finger by finger (2.2 us slice)
+     - 12254
+     - 42205
+     - 227
+   * - macro and logic, gear at 1e-4, 0.5 ns
+     - 6700
+     - 23072
+     - 90 to 110
+   * - analog macro alone, trims tied at their reset value
+     - 4402
+     - 15256
+     - 54 to 75
+   * - macro, logic without its output bridges
+     - 6684
+     - 22220
+     - 78 to 91
+   * - analog macro with one adc_bridge on VDDA and nothing else
+     - 6681
+     - 22197
+     - 64
+   * - macro and logic, 2 ns
+     - 5280
+     - 18860
+     - 89
+   * - analog macro alone, 2 ns
+     - 2767
+     - 10341
+     - 28 to 35
+   * - analog macro alone, 2 ns, reltol 2e-4
+     - 2183
+     - 8267
+     - 34
+   * - analog macro alone, 2 ns, reltol 1e-3
+     - 1303
+     - 5316
+     - 14
+   * - macro and logic, 2 ns, reltol 2e-4
+     - 4186
+     - 15012
+     - 69
+   * - the same with the preamplifier finger by finger
+     - 4207
+     - 15152
+     - 91
+
+What each part costs:
+
+- **Device count.** At about 4 us a BSIM4 evaluation ngspice's load dominates (167 of 227 s). The extracted
+  preamplifier was 249 instances, 228 of them fingers that Magic extracts one by one, and the latches' trim
+  sources and switches are 300. Joining the fingers saved 17 to 25% of every transient of the macro. Leaving the
+  trim devices out saved 29% on a 0.6 us slice, but the trim must keep a source and a switch for each bit on each
+  side, because a drain that moves between XP and XN with the code changes their capacitance
+  (doc/notes/latch-trim-capacitance.rst), and a shared sign pair would put its node's capacitance on one side.
+- **The logic.** Any XSPICE event instance adds about half again as many time points, even one adc_bridge on a
+  DC supply with nothing behind it, and no bridge delay, edge time or input change moved that. The 157 dac_bridge
+  outputs add about 15% to each iteration. Together a bench with the logic costs about twice the analog macro
+  alone. Where the logic acts in the run (calibration, the code path, READY) it stays, and the benches that need
+  no logic never had it.
+- **The step.** A 2 ns cap in place of 0.5 ns removes about a third of the time points of the analog macro. The
+  edges set the rest, so a 5 ns cap saved only 9% more.
+- **The tolerance.** reltol sets both the local truncation error and the Newton tolerance. 1e-3 halves the time
+  points of 2e-4.
+
+Changes and what they bought
+----------------------------
+
+- The preamplifier's extraction is signoff's own Magic netlist with parallel fingers joined by m
+  (scripts/merge_parallel.py, build/extracted/soave_preamp_merged.spice, through the configuration's extracted
+  key, which signoff matches against the schematic by LVS). Every finger's junction areas are kept by node and
+  mult scales the kit's mismatch as 1 / sqrt(l w mult), so the noise bench gave 4.0748, 4.8041 and 3.423 dB at tt,
+  ff_hot and ss_cold, as the finger-by-finger netlist had.
+- Every transient of the macro caps its step at 2 ns, and every simulation runs gear at reltol 2e-4 instead of
+  1e-4.
+- The ramp decks and the model's staircase run at reltol 1e-3, which moves a transition by at most one ramp step.
+- The model bench finds the transistors' transitions on a staircase that spends its clocks in a window of
+  ±0.3 LSB about each of the model's levels (150 to 180 clocks) instead of a second 256-clock ramp.
+- The convert bench ramps over 64 clocks instead of 128, which still leaves at least two samples a code.
+- The kick bench holds the step to 0.1 ns only in its 200 ns window, by the breakpoints of a pulse that drives
+  nothing but its own load (25.130 and 6.286 mV at tt against 25.154 and 6.306 mV, in 82 s against 154 s).
+
+Convergence runs
+----------------
+
+Each change was held as D1's were: the ramp at tt and ff_hot against the run before the change, every transition
+within one ramp step, and five offset samples at tt and five at ff_hot within 0.1 mV. The reference is the ramp
+bench of commit b84d1c3 (finger by finger, gear at 1e-4, 0.5 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Against the reference
+   * - ramp, joined fingers, gear at 2e-4, 2 ns
+     - tt: every transition the same; ff_hot: one transition one step (0.497 mV) higher
+   * - ramp, joined fingers, gear at 1e-3, 2 ns
+     - tt: every transition the same; ff_hot: one transition one step higher and one one step lower
+   * - offset, joined fingers, gear at 2e-4, 2 ns, against 1e-4 and 0.5 ns on the same netlist
+     - all ten samples the same (0.5625, 0.5625, -0.1875, -0.5625, 0.1875 mV at tt; 1.3125, 1.6875, 0.1875,
+       -0.9375, 1.3125 mV at ff_hot), every bracket repeated
+   * - offset at reltol 1e-3, 2 ns
+     - two samples at tt one search step (0.375 mV) off, and no bracket repeated at ff_hot: rejected
+   * - offset at reltol 3e-4, 2 ns
+     - ff_hot sample 2 at 2.0625 against 1.6875 mV, which 1e-4 at 2 ns and 1e-5 at 0.5 ns both gave: rejected
+
+The joined fingers draw the preamplifier's mismatch once for each joined group, so the offset samples are not
+the same draws as before. Their sigma over the same five samples was 0.671 mV at tt before and 0.489 mV after,
+both well within the 30-sample row.

@@ -46,8 +46,10 @@ In power-down every bias node is held: VBP and the tail gates at VDDA, the IBIAS
 VSINK at VSSA.
 
 The preamplifier core is drawn in Magic (layout/soave_preamp.tcl, doc/preamp_layout.png), 234 by 233 um, with its
-pair as a two-row common centroid of 160 fingers with dummies in its own n-well. The ladder, the latches and the
-bias block are simulated from their schematics with estimated wire loads.
+pair as a two-row common centroid of 160 fingers with dummies in its own n-well. The macro's benches simulate its
+extraction with the parallel fingers joined into one instance each with m (scripts/merge_parallel.py), which
+signoff matches against the schematic. The ladder, the latches and the bias block are simulated from their
+schematics with estimated wire loads.
 
 The macro has no feedback amplifier and no self-biased block: the preamplifier is open loop and every bias is a
 mirror of IBIAS from the chip. So the specification's checks of stability and start-up have no loop to judge, and
@@ -115,8 +117,9 @@ bits fails the logic bench (308 failures), and so does the calibration's search 
 swapped (307 failures, every trim far from its best).
 
 The real-number model (model/soave_model.sv) takes its gain, compression, tap differences, threshold scale,
-noise and wake-up from block runs of the same corner in the model bench, which then compares it with a transistor
-ramp of its own. It also carries each latch's trim, the calibration mode and a latch noise term, which the model
+noise and wake-up from block runs of the same corner in the model bench, which then compares its transitions with
+the transistors' on a staircase that spends its clocks in a window of ±0.3 LSB about each of the model's levels,
+at the ramp bench's step. It also carries each latch's trim, the calibration mode and a latch noise term, which the model
 bench leaves at zero. Its noise is an estimate from .noise, a seeded Gaussian sequence sized from the integrated
 density, because ngspice's devices are silent in transient. The INL by code density (make model-linearity,
 doc/model_linearity.rst) and the uncalibrated mismatch yield (make model-yield, 7.1% at tt and 0.5% at ff_hot)
@@ -131,10 +134,11 @@ and 0.432, 0.525 and 0.523, 0.521 and 0.518 mA), and the logic's power after the
 two corners at the flow's default switching activity, which toggles the trim registers that hold still after a
 calibration.
 
-Every simulation of the macro runs with the gear method at reltol 1e-4, because at the default trapezoidal rule
-and reltol of 1e-3 the middle latch changed its decision from clock to clock at a fixed input. Convergence runs
-against reltol 1e-5 moved no offset sample and one ramp transition by one ramp step
-(doc/notes/decision-convergence.rst). The sleep bench runs the trapezoidal rule at reltol 1e-6, because gear's
+Every simulation of the macro runs with the gear method, because with the trapezoidal rule the middle latch
+changed its decision from clock to clock at a fixed input (doc/notes/decision-convergence.rst). Transients cap their
+step at 2 ns and run at reltol 2e-4, and the ramps and the model's staircase at 1e-3, the settings that convergence
+runs against reltol 1e-4 and 0.5 ns steps chose: no offset sample moved, and no ramp transition by more than one
+ramp step (doc/notes/transient-cost.rst). The sleep bench runs the trapezoidal rule at reltol 1e-6, because gear's
 capacitor currents left a sub-nA mean current negative. The offset search runs in one clocked transient after 8
 clocks of settling, so it reads decisions with the ladder in its clocked steady state, and it checks the levels one
 bracket width either side of its result at once and five clocks later. The crosswise middle latch brought the
@@ -176,10 +180,10 @@ section), and the model bench has not run at the crossings.
 | rtl/ | the logic in SystemVerilog: the encoder, the calibration and soave_logic, which joins them and decodes the trim lines; sim/ packs its ports into the vectors that d_cosim takes |
 | model/ | the real-number model of the analog part with its trims, its ramp testbench, and the logic's self-checking bench and reset test |
 | flow/ | the logic's configuration, constraints and hooks for the kit's stock OpenROAD flow |
-| benches/ | ngspice testbenches for signoff, one for each figure; benches/blocks/ holds the blocks' own short benches, benches/model/ the model bench's block runs, benches/calibration/ the calibration bench's decks |
-| soave/ | measurement code: the noise integrator, the code reader and code path check, the DNL extractor, the model bench and code density, the calibration bench, the reader of mismatch runs, the net names the top netlist shares, and the kit runner for block benches |
+| benches/ | ngspice testbenches for signoff, one for each figure; benches/blocks/ holds the blocks' own short benches, benches/model/ the model bench's block runs and its staircase |
+| soave/ | measurement code: the noise integrator, the code reader and code path check, the DNL extractor, the model bench and code density, the reader of mismatch runs, the net names the top netlist shares, and the kit runner for block benches |
 | signoff/ | the two signoff configurations (soave, the macro, and soave_preamp, the drawn core), the locked limits and the pending list |
-| scripts/ | the top netlist's generator, the noise sweep, the corner crossings, the logic's bench and flow runners, the model's linearity and yield runs, the calibration's mismatch and ramp runs, and the datasheet and layout plots |
+| scripts/ | the top netlist's generator, the extracted core's finger joining, the noise sweep, the corner crossings, the logic's bench and flow runners, the model's linearity and yield runs, the calibration's mismatch run, the minutes of each bench's runs, and the datasheet and layout plots |
 | doc/ | the datasheet, the design review, the corner crossings, the noise sweep of the input pair, the model's linearity and yield, the calibration's mismatch run, and the notes on design failures |
 | tests/ | unit tests of the measurement code, their inputs (tests/cases) and the planted faults (tests/faults) |
 
@@ -197,14 +201,14 @@ ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-s
 | `make` | builds the encoder for d_cosim, the top netlist and the preamplifier's layout, then runs `signoff run` on signoff/soave_preamp.toml and signoff/soave.toml |
 | `make test` | the same build, the unit tests, then both signoff runs; this is what CI runs |
 | `make layout` | draws the preamplifier core into build/layout/ |
+| `make extracted` | the drawn core extracted by `signoff extract`, and its fingers joined for the macro's benches, into build/extracted/ |
 | `make noise-sweep` | the width sweep of the input pair (doc/noise_sweep.rst) |
 | `make crossings` | block benches, convert and headroom at every crossing of the specification's ranges (doc/crossings.rst) |
 | `make crossings-full` | the same with the ramp and the 30-sample offset mismatch run at every crossing |
 | `make flow` | the encoder through the stock OpenROAD flow, into build/flow/ |
 | `make model-linearity` | INL and DNL of the model by code density at the four corners (doc/model_linearity.rst) |
 | `make model-yield` | the model's DNL yield over 1000 draws of comparator offsets at tt and ff_hot (doc/model_yield.rst) |
-| `make calibration-mismatch` | every comparator's threshold after calibration over 30 mismatch samples at tt and ff_hot (doc/calibration_mismatch.rst) |
-| `make calibrated-ramps` | the ramp after calibration over 10 mismatch samples at tt and ff_hot, DNL and missing codes of each (doc/calibrated_ramps.rst) |
+| `make calibration-mismatch` | the ramp after calibration over 30 mismatch samples at tt and ff_hot: each comparator's threshold sigma about its sample's fitted line, the centre's sigma, and each sample's DNL and missing codes (doc/calibration_mismatch.rst) |
 | `make model-yield-calibrated` | the model's DNL yield with the residuals of `make calibration-mismatch`, beside the uncalibrated one (doc/model_yield.rst) |
 | `make datasheet-plots` | the datasheet's curves from the last signoff run in build/ |
 | `python3 -m soave.kit benches/blocks/NAME.cir [CORNER]` | one block bench at one corner |
