@@ -1,8 +1,6 @@
 soave model: transistor staircase of the analog part through windows about the model's transition levels
 xdut vdda 0 vin vref ibias clk en t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 soave_analog
 .options klu
-* reltol 1e-3 moved no transition of the ramp at tt and two at ff_hot by one ramp step against 1e-4
-.options reltol=1e-3
 
 vclk_source clk_s 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 ven en 0 {vdd}

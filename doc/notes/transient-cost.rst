@@ -93,7 +93,9 @@ Changes and what they bought
   ff_hot and ss_cold, as the finger-by-finger netlist had.
 - Every transient of the macro caps its step at 2 ns, and every simulation runs gear at reltol 2e-4 instead of
   1e-4.
-- The ramp decks and the model's staircase run at reltol 1e-3, which moves a transition by at most one ramp step.
+- The ramp decks run at reltol 1e-3, which moves a transition by at most one ramp step. The model's staircase stays
+  at 2e-4. At 1e-3 (with the transfer's sweep at 0.5 mV, which moved the model's levels by at most 0.08 mV) two
+  of its transistor transitions at ff_hot moved by two steps (0.954 mV) and the others by up to one.
 - The model bench finds the transistors' transitions on a staircase that spends its clocks in a window of
   ±0.3 LSB about each of the model's levels (150 to 180 clocks) instead of a second 256-clock ramp.
 - The convert bench ramps over 64 clocks instead of 128, which still leaves at least two samples a code.
