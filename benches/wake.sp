@@ -2,6 +2,8 @@ soave wake: from an operating point in power-down, wake at -2.5 mV, then an oute
 .include fixture.spice
 .include ../cells/soave.spice
 .options klu
+* reltol 1e-3 gave every code and time of 2e-4 at tt and ff_hot (doc/notes/transient-cost.rst)
+.options reltol=1e-3
 
 * the macro with its encoder
 xdut vdda 0 vddd 0 vin vref ibias clk en rst_n cal code0 code1 code2 code3 ready soave

@@ -392,7 +392,7 @@ with the fix that it needs.
        89 minutes against the 30 aimed at.
      - serious
      - The extracted preamplifier's fingers are joined by m, every transient caps its step at 2 ns with gear at
-       reltol 2e-4 (1e-3 in the ramps), the model bench compares on a staircase about its own levels instead of
+       reltol 2e-4 (1e-3 in the ramps, convert and wake), the model bench compares on a staircase about its own levels instead of
        a second ramp, and the calibration bench's 20 runs gave way to four calibrated ramps
        (doc/notes/transient-cost.rst).
      - convergence runs in that note; CI run time and the README's minutes for each bench

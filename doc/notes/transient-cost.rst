@@ -93,7 +93,9 @@ Changes and what they bought
   ff_hot and ss_cold, as the finger-by-finger netlist had.
 - Every transient of the macro caps its step at 2 ns, and every simulation runs gear at reltol 2e-4 instead of
   1e-4.
-- The ramp decks run at reltol 1e-3, which moves a transition by at most one ramp step. The model's staircase stays
+- The ramp decks run at reltol 1e-3, which moves a transition by at most one ramp step. The convert and wake
+  benches run at 1e-3 too: at tt and ff_hot they gave every code, trim (all 0), READY time and calibration time of
+  2e-4, and VDDA currents within 0.05%, in 19 and 3.6 minutes for the two corners against 28.9 and 5.9. The model's staircase stays
   at 2e-4. At 1e-3 (with the transfer's sweep at 0.5 mV, which moved the model's levels by at most 0.08 mV) two
   of its transistor transitions at ff_hot moved by two steps (0.954 mV) and the others by up to one.
 - The model bench finds the transistors' transitions on a staircase that spends its clocks in a window of

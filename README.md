@@ -136,7 +136,7 @@ calibration.
 
 Every simulation of the macro runs with the gear method, because with the trapezoidal rule the middle latch
 changed its decision from clock to clock at a fixed input (doc/notes/decision-convergence.rst). Transients cap their
-step at 2 ns and run at reltol 2e-4, and the ramps at 1e-3, the settings that convergence
+step at 2 ns and run at reltol 2e-4, and the ramps, the convert bench and the wake bench at 1e-3, the settings that convergence
 runs against reltol 1e-4 and 0.5 ns steps chose: no offset sample moved, and no ramp transition by more than one
 ramp step (doc/notes/transient-cost.rst). The sleep bench runs the trapezoidal rule at reltol 1e-6, because gear's
 capacitor currents left a sub-nA mean current negative. The offset search runs in one clocked transient after 8
