@@ -120,6 +120,9 @@ bench of commit b84d1c3 (finger by finger, gear at 1e-4, 0.5 ns).
      - tt: every transition the same; ff_hot: one transition one step (0.497 mV) higher
    * - ramp, joined fingers, gear at 1e-3, 2 ns
      - tt: every transition the same; ff_hot: one transition one step higher and one one step lower
+   * - calibrated ramp (256 clocks then), mismatch samples 1 and 2 at tt, gear at 1e-3 against 2e-4
+     - three of the 30 transitions one step (0.375 mV) apart, the DNL range the same (-0.222 to 0.202 LSB), in
+       15.6 against 35 CPU-minutes a sample
    * - offset, joined fingers, gear at 2e-4, 2 ns, against 1e-4 and 0.5 ns on the same netlist
      - all ten samples the same (0.5625, 0.5625, -0.1875, -0.5625, 0.1875 mV at tt; 1.3125, 1.6875, 0.1875,
        -0.9375, 1.3125 mV at ff_hot), every bracket repeated
