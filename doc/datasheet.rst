@@ -5,12 +5,9 @@ SOAVE is a 4-bit windowed flash ADC for the digital voltage loop of a buck contr
 10 MS/s as a signed code from -8 to +7 with a 5 mV LSB, centred on the 0.6 V reference. The macro is built in
 SKY130 on 1.8 V devices, with a synthesised encoder on the chip's digital supply.
 
-Unless a line names another run, every figure on this page comes from the CI run of commit e8ee7a9, made by
-``bash .ci/run`` in a fresh clone on 2026-12-26 on 8 cores (about 85 min). signoff/soave_preamp.toml ended in
-SIGNOFF PASS there. signoff/soave.toml ended in SIGNOFF FAIL, because its calibration bench could not open the
-logic's program under that clone's path (ngspice lower-cased d_cosim's quoted path, doc/notes/cosim-path-case.rst); every
-other row ran and met its limit or stands in signoff/pending. The calibrated figures come from the mended bench, as
-the Calibration section says.
+Unless a line names another run, every figure on this page comes from the CI run of commit 56af978, made by
+``bash .ci/run`` in a fresh clone on 2026-12-26 on 8 cores (58 min), in which signoff/soave_preamp.toml and
+signoff/soave.toml both ended in SIGNOFF PASS.
 Each figure says where it comes from:
 
 - transistors, extracted: the preamplifier core simulated from its extracted layout, with the ladder, latches and
@@ -144,7 +141,7 @@ row below is met at each corner it names. The kick rows are stretch rows, printe
      - -
    * - Window-centre offset sigma before trim, 30 mismatch samples
      - transistors, extracted
-     - 0.74 mV
+     - 0.75 mV
      - -
      - -
      - -
@@ -153,7 +150,7 @@ row below is met at each corner it names. The kick rows are stretch rows, printe
      - transistors, extracted
      - -
      - -
-     - 1.14 mV
+     - 1.33 mV
      - -
      - 2 mV
    * - DNL on a 256-clock ramp, nominal devices
@@ -170,12 +167,12 @@ row below is met at each corner it names. The kick rows are stretch rows, printe
      - 5.90 mV
      - 6.36 mV
      - 3.5 to 6.5 mV (stretch)
-   * - Model transition levels against a transistor ramp, largest difference
+   * - Model transition levels against a transistor staircase, largest difference
      - model and transistors, extracted
      - 0.07 LSB
      - 0.07 LSB
      - 0.17 LSB
-     - 0.23 LSB
+     - 0.24 LSB
      - 0.3 LSB
    * - Wake-up from power-down to the first correct code at -2.5 mV
      - transistors, extracted
@@ -242,7 +239,7 @@ row below is met at each corner it names. The kick rows are stretch rows, printe
      - 30 units
    * - Kick at VIN behind 600 ohm, peak to peak (not judged)
      - transistors, extracted
-     - 25.2 mV
+     - 25.1 mV
      - 11.6 mV
      - 41.3 mV
      - 34.7 mV
@@ -251,7 +248,7 @@ row below is met at each corner it names. The kick rows are stretch rows, printe
      - transistors, extracted
      - 6.3 mV
      - 2.8 mV
-     - 10.9 mV
+     - 10.8 mV
      - 9.5 mV
      - 5 mV (stretch)
 
@@ -283,8 +280,10 @@ it, nor in the model's input noise; the model carries a latch noise term of its 
 at zero and the encoder's bench sets to test the calibration's votes. The offset sigma is taken over 30 fixed-seed mismatch samples, each searched to 0.375 mV in the
 clocked steady state and checked one bracket width either side at once and five clocks later. The LSB follows
 1/(gm/ID) of the input pair and so grows with absolute temperature under the constant bias current. Every
-simulation of the macro runs with the gear method at reltol 1e-4, and the sleep bench with the trapezoidal rule at
-reltol 1e-6 (doc/notes/decision-convergence.rst).
+simulation of the macro runs with the gear method, transients with steps of at most 2 ns at reltol 2e-4, and the
+ramps, the convert bench and the wake bench at 1e-3; the sleep bench runs the trapezoidal rule at reltol 1e-6
+(doc/notes/decision-convergence.rst, doc/notes/transient-cost.rst). The preamplifier's extraction is simulated
+with its parallel fingers joined by m, its capacitances, junctions and mismatch area unchanged.
 
 Calibration
 -----------
@@ -358,7 +357,7 @@ sample is a 27 us transient of the macro with its logic.
      - Limit
    * - DNL against the mean step after calibration, every sample
      - -0.222 to 0.202 LSB
-     - -0.250 to 0.250 LSB
+     - -0.250 to 0.188 LSB
      - ±0.5 LSB
    * - Missing codes
      - 0
@@ -373,16 +372,16 @@ sample is a 27 us transient of the macro with its logic.
      - 0
      - 0
 
-The figures above come from ``signoff sim signoff/soave.toml ramp_calibrated --corner tt --samples 2`` and the
-same at ff_hot, on commit f94d79f with the changes of the next commit, tt at reltol 1e-3 and ff_hot at 2e-4.
-Both centres fell within the ramp step about 0 mV (0.375 mV at tt, 0.497 mV at ff_hot) in every sample, so a
-centre sigma below a step cannot be read from this ramp.
+Every centre fell within the ramp step about 0 mV (0.375 mV at tt, 0.497 mV at ff_hot), so a centre sigma below a
+step cannot be read from this ramp. The same bench with 256 clocks over ±48 mV x T / 300.15 K, run with ``signoff
+sim`` on commit f94d79f with the changes of the next commit, gave the same DNL ranges at tt and -0.250 to 0.250 LSB
+at ff_hot.
 
 ``make calibration-mismatch`` runs the same bench over 30 samples at tt and ff_hot and gives, for each
 comparator, the sigma over the samples of its threshold less its sample's fitted line (each sample's 15 transitions
 fitted by least squares to a + b (k - 8), so that its offset and gain, and then the nominal transfer's own bow,
 drop out), with 0.5 mV as the goal, and the centre's sigma (doc/calibration_mismatch.rst). That record has not run
-at 30 samples. Read from the two CI-sized samples above, the residual sigma reached 0.82 mV at tt (5 comparators of
+at 30 samples. Read from the two samples of each corner of the 256-clock runs just named, the residual sigma reached 0.82 mV at tt (5 comparators of
 15 over 0.5 mV) and 0.75 mV at ff_hot (one over), and one ramp step alone adds about 0.11 to 0.14 mV rms to each.
 
 The drift of the calibrated thresholds with temperature and supply, and the model's yield with the calibrated
@@ -419,20 +418,20 @@ next window's first. The offsets are zero in these runs.
      - ff_hot
      - ff_hot_rhigh
    * - Gain
-     - 7.909
-     - 9.373
+     - 7.908
+     - 9.372
      - 6.517
      - 8.375
    * - Swing, positive and negative inputs (V)
-     - 0.906, 0.915
-     - 1.039, 1.085
+     - 0.905, 0.914
+     - 1.040, 1.086
      - 0.723, 0.695
-     - 0.843, 0.625
+     - 0.843, 0.626
    * - Threshold scale
-     - 1.088
+     - 1.090
      - 1.008
      - 1.114
-     - 1.072
+     - 1.074
    * - Input-referred noise, 100 kHz to 10 MHz (uV rms)
      - 12.4
      - 9.6
@@ -447,7 +446,7 @@ next window's first. The offsets are zero in these runs.
      - 0.07
      - 0.07
      - 0.17
-     - 0.23
+     - 0.24
 
 Linearity by code density
 -------------------------

@@ -134,3 +134,11 @@ bench of commit b84d1c3 (finger by finger, gear at 1e-4, 0.5 ns).
 The joined fingers draw the preamplifier's mismatch once for each joined group, so the offset samples are not
 the same draws as before. Their sigma over the same five samples was 0.671 mV at tt before and 0.489 mV after,
 both well within the 30-sample row.
+
+What is left
+------------
+
+In the CI run of commit 56af978 the whole signoff run took 357 CPU-minutes, against 240, and 58 minutes on 8
+cores. The 60 offset samples took 91 CPU-minutes, because their search needs reltol 2e-4, and the benches that
+hold the logic (the calibrated ramps 75, the ramp 69, convert 34) pay the XSPICE time points. The README gives
+every bench's minutes.
