@@ -123,14 +123,15 @@ commit b84d1c3 took where they were measured.
 | ramp | every corner | 47 to 50 a corner here at tt and ff_hot, 54 to 59 in a clean clone elsewhere | 69.2 |
 | model | every corner | not measured alone; it held a second 256-clock transistor ramp | 40.6 |
 | convert | every corner | not measured alone (a 128-clock ramp, 18.1 us) | 34.4 |
-| kick | every corner | 2.6 at tt (measured here at the new tolerance) | 9.6 |
+| kick | every corner | not measured at b84d1c3; 2.6 at tt with a 0.1 ns cap over the whole run, measured here | 9.6 |
 | flow | once | not measured alone | 9.1 |
 | sleep | every corner | not measured alone | 8.4 |
 | wake | every corner | not measured alone | 8.0 |
 | power | tt | not measured alone | 2.5 |
-| noise, headroom, encoder, preamplifier's configuration | | not measured alone | 1.0 |
+| noise, headroom, encoder | | not measured alone | 0.6 |
+| signoff/soave_preamp.toml (DRC, LVS, extraction, noise) | | not measured alone | 1.0 (its user and system time) |
 | planted faults (sleep, noise and encoder rerun) | | not measured alone | 8.3 |
-| total | | about 85 min on 8 cores for the job of commit e8ee7a9 | 356.1 |
+| total | | about 85 min on 8 cores for the job of commit e8ee7a9 | 357 |
 
 The macro's transients cost about half of what they did, by three changes held by convergence runs
 (doc/notes/transient-cost.rst): the extracted preamplifier's fingers joined by m, steps of at most 2 ns with gear at
