@@ -394,7 +394,8 @@ with the fix that it needs.
      - The extracted preamplifier's fingers are joined by m, every transient caps its step at 2 ns with gear at
        reltol 2e-4 (1e-3 in the ramps, convert and wake), the model bench compares on a staircase about its own levels instead of
        a second ramp, and the calibration bench's 20 runs gave way to four calibrated ramps
-       (doc/notes/transient-cost.rst).
+       (doc/notes/transient-cost.rst). The CI run of 56af978 still took 357 CPU-minutes against 240, so the
+       budget stands in signoff/pending (ci-time).
      - convergence runs in that note; CI run time and the README's minutes for each bench
    * - C6
      - The latch row kicks VIN behind 600 ohm by 25 to 41 mV peak to peak and VREF behind 10 ohm by 3 to 11 mV,
