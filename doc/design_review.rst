@@ -344,8 +344,8 @@ added T1 to T6.
        signoff links into its run folder itself.
      - every bench with the logic in a clone with capitals in its path
 
-The review of the calibration (run of b84d1c3) gave C1 to C6. C4 and C5 are mended. The others stay open, each
-with the fix that it needs.
+The review of the calibration (run of b84d1c3) gave C1 to C6. C4 is mended, and C5 halved the macro's cost without
+reaching its budget. The others stay open, each with the fix that it needs.
 
 .. list-table::
    :header-rows: 1
