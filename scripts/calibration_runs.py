@@ -147,7 +147,7 @@ def netlisted(results):
 
 
 def ramp_step_mv(corner):
-    """The ramp's step at the corner, 96 mV x T / 300.15 K over the clocks."""
+    """The ramp's step at the corner, SPAN_MV x T / 300.15 K over the clocks."""
     return SPAN_MV * (kit.CORNERS[corner]["temp"] + 273.15) / 300.15 / CLOCKS
 
 

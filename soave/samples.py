@@ -153,10 +153,8 @@ def line_residuals(thresholds):
         raise SampleError(f"need the thresholds of comparators 1 to 15, got {sorted(thresholds)}")
     places = [k - 8 for k in LATCHES]
     levels = [thresholds[k] for k in LATCHES]
-    centre_place, centre_level = statistics.fmean(places), statistics.fmean(levels)
-    slope = (sum((x - centre_place) * (y - centre_level) for x, y in zip(places, levels))
-             / sum((x - centre_place) ** 2 for x in places))
-    return {k: y - centre_level - slope * (x - centre_place) for k, x, y in zip(LATCHES, places, levels)}
+    slope, intercept = statistics.linear_regression(places, levels)
+    return {k: y - intercept - slope * x for k, x, y in zip(LATCHES, places, levels)}
 
 
 def mismatch_run(run, corner, count=None):
