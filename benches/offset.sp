@@ -11,17 +11,19 @@ ven en 0 {vdd}
 vin_source vin_s 0 0.6
 
 * The transient stops 20 ns after each falling edge, reads t8 and moves the source, then resumes. The search
-* starts after 8 clocks, because the latch row's kick takes the macro about 500 ns from its operating point to
-* the clocked steady state.
+* starts after 5 clocks, because the latch row's kick takes the macro about 500 ns from its operating point to
+* the clocked steady state; 8 clocks gave the same centre in each of ten samples (doc/notes/transient-cost.rst).
 .control
 save v(t8)
-let settle = 8
+let settle = 5
 let low = -12m
 let high = 12m
 let edge = settle
 let stop_time = (edge * 100 + 70) * 1n
 stop when time > $&stop_time
-tran 2n 3u
+* Steps of at most 5 ns, because the input holds each level for a whole clock: 10% fewer time points than 2 ns and
+* the same centre in each of ten samples (doc/notes/transient-cost.rst).
+tran 5n 3u
 
 repeat 5
   let decision = v(t8)[length(v(t8)) - 1]

@@ -4,7 +4,8 @@ soave ramp: 256 clocks over +-48 mV scaled by absolute temperature
 * KLU, which ran a 2 us slice of the ramp in 78 s against 111 s with the default solver
 .options klu
 * A ramp step is 0.075 LSB, and reltol 1e-3 moved no transition at tt and two at ff_hot by one step against
-* 1e-4 with 0.5 ns steps (doc/notes/transient-cost.rst), at half the time of 2e-4.
+* 1e-4 with 0.5 ns steps (doc/notes/transient-cost.rst), at half the time of 2e-4. With the configuration's xtrtol 7
+* every transition stayed within one step of the run at trtol 1, at tt and at ff_hot.
 .options reltol=1e-3
 
 * the macro with its encoder

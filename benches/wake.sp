@@ -2,7 +2,8 @@ soave wake: from an operating point in power-down, wake at -2.5 mV, then an oute
 .include fixture.spice
 .include ../cells/soave.spice
 .options klu
-* reltol 1e-3 gave every code and time of 2e-4 at tt and ff_hot (doc/notes/transient-cost.rst)
+* reltol 1e-3 gave every code and time of 2e-4 at tt and ff_hot, and with xtrtol 7 those of trtol 1 at tt
+* (doc/notes/transient-cost.rst)
 .options reltol=1e-3
 
 * the macro with its encoder

@@ -132,7 +132,8 @@ and the cases below were found. Each is listed as above.
      - The latch row's kick moves the centre tap from 355 to about 317 mV over 500 ns, while the offset search
        read its decision at 250 ns of a fresh transient.
      - serious
-     - The offset search runs in one clocked transient and starts after 8 clocks. Both ends of its final bracket
+     - The offset search runs in one clocked transient and starts after 5 clocks (8 until the budget's second
+       attempt, with the same centre in ten samples). Both ends of its final bracket
        decide again at once and five clocks later. The middle comparator no longer uses the centre tap (D5).
      - row offset_search_repeats at tt and ff_hot; model bench (taps read after 8 clocks, row model_agreement)
    * - D3

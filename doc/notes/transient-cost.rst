@@ -74,7 +74,8 @@ What each part costs:
   side, because a drain that moves between XP and XN with the code changes their capacitance
   (doc/notes/latch-trim-capacitance.rst), and a shared sign pair would put its node's capacitance on one side.
 - **The logic.** Any XSPICE event instance adds about half again as many time points, even one adc_bridge on a
-  DC supply with nothing behind it, and no bridge delay, edge time or input change moved that. The 157 dac_bridge
+  DC supply with nothing behind it, and no bridge delay, edge time or input change moved that (the cause, found
+  later, is ngspice's truncation-error factor; see the second attempt below). The 157 dac_bridge
   outputs add about 15% to each iteration. Together a bench with the logic costs about twice the analog macro
   alone. Where the logic acts in the run (calibration, the code path, READY) it stays, and the benches that need
   no logic never had it.
@@ -135,10 +136,96 @@ The joined fingers draw the preamplifier's mismatch once for each joined group, 
 the same draws as before. Their sigma over the same five samples was 0.671 mV at tt before and 0.489 mV after,
 both well within the 30-sample row.
 
-What is left
-------------
+What was left after the first attempt
+-------------------------------------
 
 In the CI run of commit 56af978 the whole signoff run took 357 CPU-minutes, against 240, and 58 minutes on 8
 cores. The 60 offset samples took 91 CPU-minutes, because their search needs reltol 2e-4, and the benches that
 hold the logic (the calibrated ramps 75, the ramp 69, convert 34) pay the XSPICE time points. The README gives
 every bench's minutes.
+
+Second attempt
+--------------
+
+**Why the logic costs time points.** ngspice prints "Reducing trtol to 1 for xspice 'A' devices" in every run
+with an XSPICE instance: it cuts the truncation-error factor trtol from its default 7 to 1, which suits code
+models that integrate a state of their own (cm_analog_integrate) and tightens every transistor's step control as
+well. A resistor, capacitor and diode driven by a 10 MHz pulse (tran 2n 5u, gear) took 3908 time points alone,
+4910 with one d_pullup beside it that drives nothing analog, and 3908 again with ``.options xtrtol=7``, the
+option with which ngspice keeps a given factor for such circuits. None of the code models here (adc_bridge,
+dac_bridge, d_cosim) integrates a state, so the configuration's options now carry xtrtol=7, and a bench with the
+logic judges the transistors' truncation error as every bench without it always has. An explicit trtol=1 in a
+deck keeps the old factor (ngspice then leaves it alone).
+
+**What was tried, one bench at one corner each** (CPU seconds of one ngspice run, with four to eight runs side
+by side on the 8-core machine, against the same deck of the CI run of commit 56af978 run beside it, or the CI
+run's own wall time where marked):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Bench and corner
+     - Seconds
+     - Against the run before
+   * - xtrtol 7, reltol 1e-3 as before
+     - ramp, tt and ff_hot
+     - 649 and 704 (CI run: 1020 and 1002 wall)
+     - held: every transition within one ramp step at both corners (three at tt and eight at ff_hot moved by
+       one step), code path 0
+   * - xtrtol 7, reltol 1e-3
+     - convert, tt
+     - 324 against 469
+     - rejected: 14 of the 15 nominal trims at -1 or +1 in place of 0, and the mean VDDA current while
+       calibrating 0.565 mA against 0.478 mA (every latch then decides at balance, where the time it takes
+       follows the integration error)
+   * - xtrtol 7, reltol 2e-4
+     - convert, tt and ff_hot
+     - 426 against 469 at tt; 413 at ff_hot (CI run: 534 wall)
+     - not taken: every code, trim (all 0) and the calibration time held, and both currents within 0.05% at tt,
+       but at ff_hot the mean current while calibrating read 0.568 against 0.525 mA, for 9% less time at tt
+   * - xtrtol 7, reltol 1e-3 as before
+     - wake, tt
+     - 73 against 106
+     - held: wake 480 ns, READY 982.57 against 982.54 ns, the outer code and the code path the same
+   * - xtrtol 7
+     - power, tt
+     - 87 against 159
+     - held: 0.4746 against 0.4750 mA
+   * - xtrtol 7 (the trapezoidal rule at reltol 1e-6 as before)
+     - sleep, tt
+     - 101 against 117
+     - held: 0.97 against 1.00 nA
+   * - xtrtol 7 at reltol 1e-3, and at 2e-4
+     - calibrated ramp, tt, sample 1
+     - 647 and 964 (CI run: 1124 wall)
+     - rejected: with 1e-3 two transitions moved by two ramp steps, with 2e-4 one; a latch's last trim step
+       follows the integration error, so this bench keeps trtol 1 (``.options trtol=1`` in the deck)
+   * - device bypass (``bypass=1``)
+     - offset, 5 samples at tt and 5 at ff_hot
+     - 71 against 107 for sample 1 at tt
+     - rejected: ff_hot sample 2 at 2.0625 mV against 1.6875 mV, the sample that reltol 3e-4 moved too
+   * - device bypass with xtrtol 7
+     - ramp, tt and ff_hot; calibrated ramp, tt
+     - 457 and 463; 812
+     - rejected: at ff_hot one transition moved by two steps; the calibrated ramp moved one by three
+   * - the offset search started after 5 clocks in place of 8
+     - offset, 5 samples at tt and 5 at ff_hot
+     - 3 of 26 clocks fewer
+     - held: every centre the same (0.5625, 0.5625, -0.1875, -0.5625, 0.1875 mV at tt; 1.3125, 1.6875, 0.1875,
+       -0.9375, 1.3125 mV at ff_hot), every bracket repeated
+   * - and steps of at most 5 ns in the offset search
+     - offset, the same 10 samples
+     - 4205 against 4679 time points (sample 1 at tt)
+     - held: every centre the same, every bracket repeated
+   * - steps of at most 5 ns in the model's staircase
+     - model, tt and ff_hot
+     - 547 and 442 (CI run: 479 and 407 wall)
+     - no time bought that these runs could see, so not taken
+
+The run times moved by up to 30% with the number of runs beside them, so a change was taken only where its run
+beside the old deck, or its count of time points, showed the saving.
+
+**Taken:** xtrtol 7 in the configuration, trtol 1 kept in the two benches that calibrate (convert and the
+calibrated ramp, both at reltol 1e-3 as before), and the offset search after 5 clocks with steps of at most 5 ns. The README gives each bench's minutes in
+the CI run that follows.

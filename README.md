@@ -169,14 +169,17 @@ and 0.432, 0.525 and 0.523, 0.521 and 0.518 mA), and the logic's power after the
 two corners at the flow's default switching activity, which toggles the trim registers that hold still after a
 calibration.
 
-Every simulation of the macro runs with the gear method, because with the trapezoidal rule the middle latch
-changed its decision from clock to clock at a fixed input (doc/notes/decision-convergence.rst). Transients cap their
-step at 2 ns and run at reltol 2e-4, and the ramps, the convert bench and the wake bench at 1e-3, the settings that convergence
-runs against reltol 1e-4 and 0.5 ns steps chose: no offset sample moved, and no ramp transition by more than one
-ramp step (doc/notes/transient-cost.rst). The sleep bench runs the trapezoidal rule at reltol 1e-6, because gear's
-capacitor currents left a sub-nA mean current negative. The offset search runs in one clocked transient after 8
-clocks of settling, so it reads decisions with the ladder in its clocked steady state, and it checks the levels one
-bracket width either side of its result at once and five clocks later. The crosswise middle latch brought the
+Every simulation of the macro runs with the gear method, because with the trapezoidal rule the middle latch changed
+its decision from clock to clock at a fixed input (doc/notes/decision-convergence.rst). Transients cap their step at
+2 ns (5 ns in the offset search) and run at reltol 2e-4, and the ramps, the convert bench and the wake bench at
+1e-3, the settings that convergence runs against reltol 1e-4 and 0.5 ns steps chose: no offset sample moved, and no
+ramp transition by more than one ramp step (doc/notes/transient-cost.rst). ngspice cuts the truncation-error factor
+trtol from 7 to 1 in any circuit with an XSPICE instance; none of the bridges or d_cosim integrates a state, so the
+configuration sets xtrtol=7, the factor of every bench without the logic, except in the convert bench and the
+calibrated ramp, whose calibrations keep trtol 1. The sleep bench runs the trapezoidal rule at reltol 1e-6, because
+gear's capacitor currents left a sub-nA mean current negative. The offset search runs in one clocked transient after
+5 clocks of settling, so it reads decisions with the ladder in its clocked steady state, and it checks the levels
+one bracket width either side of its result at once and five clocks later. The crosswise middle latch brought the
 offset sigma at ff_hot from 2.08 to 1.36 mV (doc/notes/centre-offset-hot.rst).
 
 Before the offset trim, every block's shortest bench, the convert, headroom and ramp benches and the 30-sample
