@@ -7,7 +7,7 @@ LOGIC = build/logic/soave_logic.vvp
 LOGIC_SOURCES = rtl/soave_encoder.sv rtl/soave_calibration.sv rtl/soave_logic.sv sim/soave_logic_cosim.sv
 JOBS ?= 8
 
-.PHONY: all build logic encoder top unit test signoff noise-sweep layout extracted crossings crossings-full flow model-linearity model-yield model-yield-calibrated calibration-mismatch datasheet-plots clean
+.PHONY: all build logic encoder top unit test signoff noise-sweep layout extracted crossings crossings-full flow model-linearity model-yield model-yield-calibrated calibration-mismatch latch-offset-groups datasheet-plots clean
 
 all: build signoff
 
@@ -70,6 +70,10 @@ model-yield-calibrated: build
 
 calibration-mismatch: build
 	$(PYTHON) scripts/calibration_runs.py -j $(JOBS)
+
+# at most 4 ngspice runs at once, whatever JOBS says
+latch-offset-groups:
+	$(PYTHON) scripts/latch_offset_groups.py -j 4
 
 datasheet-plots:
 	$(PYTHON) scripts/plot_datasheet.py

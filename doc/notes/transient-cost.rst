@@ -169,10 +169,16 @@ run's own wall time where marked):
      - Seconds
      - Against the run before
    * - xtrtol 7, reltol 1e-3 as before
-     - ramp, tt and ff_hot
-     - 649 and 704 (CI run: 1020 and 1002 wall)
-     - held: every transition within one ramp step at both corners (three at tt and eight at ff_hot moved by
-       one step), code path 0
+     - ramp, tt, ff_hot and ff_hot_rhigh
+     - 649, 704 and 759 (CI run: 1020, 1002 and 1066 wall)
+     - rejected: every transition within one ramp step at tt and ff_hot (three at tt and eight at ff_hot moved by
+       one step), but at ff_hot_rhigh two moved by two steps
+   * - xtrtol 7, reltol 2e-4
+     - ramp, ff_hot_rhigh
+     - 1065
+     - every transition the same as trtol 1 at 1e-3 (the CI run), so the two settings agree where the margin of
+       the DNL row is least, and trtol 1 at 1e-3 is kept: 7 x 2e-4 and 1 x 1e-3 bound the truncation error about
+       alike, and 2e-4 costs more Newton iterations
    * - xtrtol 7, reltol 1e-3
      - convert, tt
      - 324 against 469
@@ -226,6 +232,9 @@ run's own wall time where marked):
 The run times moved by up to 30% with the number of runs beside them, so a change was taken only where its run
 beside the old deck, or its count of time points, showed the saving.
 
-**Taken:** xtrtol 7 in the configuration, trtol 1 kept in the two benches that calibrate (convert and the
-calibrated ramp, both at reltol 1e-3 as before), and the offset search after 5 clocks with steps of at most 5 ns. The README gives each bench's minutes in
+**Taken:** xtrtol 7 in the configuration, which the wake, power and sleep benches use; trtol 1 kept in the
+ramp, the convert bench and the calibrated ramp (all three at reltol 1e-3 as before); and the offset search after
+5 clocks with steps of at most 5 ns. The ramp's result shows what the factor bought: trtol 1 at reltol 1e-3 bounds
+the truncation error about as 7 at 2e-4 does, so the first attempt's reltol 1e-3 had already taken most of what
+xtrtol 7 offers, and the benches that read thresholds cannot take both. The README gives each bench's minutes in
 the CI run that follows.

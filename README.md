@@ -175,8 +175,8 @@ its decision from clock to clock at a fixed input (doc/notes/decision-convergenc
 1e-3, the settings that convergence runs against reltol 1e-4 and 0.5 ns steps chose: no offset sample moved, and no
 ramp transition by more than one ramp step (doc/notes/transient-cost.rst). ngspice cuts the truncation-error factor
 trtol from 7 to 1 in any circuit with an XSPICE instance; none of the bridges or d_cosim integrates a state, so the
-configuration sets xtrtol=7, the factor of every bench without the logic, except in the convert bench and the
-calibrated ramp, whose calibrations keep trtol 1. The sleep bench runs the trapezoidal rule at reltol 1e-6, because
+configuration sets xtrtol=7, the factor of every bench without the logic, except in the ramp, the convert bench
+and the calibrated ramp, which keep trtol 1 at reltol 1e-3. The sleep bench runs the trapezoidal rule at reltol 1e-6, because
 gear's capacitor currents left a sub-nA mean current negative. The offset search runs in one clocked transient after
 5 clocks of settling, so it reads decisions with the ladder in its clocked steady state, and it checks the levels
 one bracket width either side of its result at once and five clocks later. The crosswise middle latch brought the
