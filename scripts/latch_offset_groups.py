@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from soave import kit  # noqa: E402
+from soave import kit, model  # noqa: E402
 
 DECK = ROOT / "benches" / "blocks" / "latch_offset_groups.cir"
 LATCH = ROOT / "cells" / "soave_latch.spice"
@@ -126,16 +126,10 @@ def read_offset(path, decisions=DECISIONS):
     path = Path(path)
     if not path.is_file():
         raise GroupError(f"no run log {path}")
-    text = path.read_text()
-    values = {}
-    for name in ("latch_offset_mv", "bracket_mv", "range_mv"):
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise GroupError(f"{path}: expected one printed {name}, found {len(found)}")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise GroupError(f"{path}: {name} = {found[0]} is not a number") from None
+    try:
+        values = model.printed(path.read_text(), ("latch_offset_mv", "bracket_mv", "range_mv"))
+    except model.ModelError as error:
+        raise GroupError(f"{path}: {error}") from None
     offset, bracket, span = values["latch_offset_mv"], values["bracket_mv"], values["range_mv"]
     if not math.isclose(bracket, 2 * span / 2 ** decisions, rel_tol=1e-6) or bracket > RESOLUTION_MV + 1e-12:
         raise GroupError(f"{path}: bracket of {bracket} mV after {decisions} decisions over +-{span} mV")
