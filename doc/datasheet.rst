@@ -281,11 +281,11 @@ at zero and the encoder's bench sets to test the calibration's votes. The offset
 clocked steady state and checked one bracket width either side at once and five clocks later. The LSB follows
 1/(gm/ID) of the input pair and so grows with absolute temperature under the constant bias current. Every
 simulation of the macro runs with the gear method, transients with steps of at most 2 ns (5 ns in the offset
-search) at reltol 2e-4, and the ramps, the convert bench and the wake bench at 1e-3; with the logic in the run
-the truncation-error factor stays at 7 (ngspice's xtrtol), except in the ramps and the convert bench (1); the sleep
-bench runs the trapezoidal rule
-at reltol 1e-6 (doc/notes/decision-convergence.rst, doc/notes/transient-cost.rst). The preamplifier's extraction is simulated
-with its parallel fingers joined by m, its capacitances, junctions and mismatch area unchanged.
+search) at reltol 2e-4, and the ramps, the convert bench and the wake bench at 1e-3 with the truncation-error
+factor trtol at 1, which ngspice sets wherever the logic runs; the power and sleep benches keep the analog factor
+of 7 (xtrtol); the sleep bench runs the trapezoidal rule at reltol 1e-6 (doc/notes/decision-convergence.rst,
+doc/notes/transient-cost.rst). The preamplifier's extraction is simulated with its parallel fingers joined by m,
+its capacitances, junctions and mismatch area unchanged.
 
 Calibration
 -----------

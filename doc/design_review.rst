@@ -346,7 +346,7 @@ added T1 to T6.
      - every bench with the logic in a clone with capitals in its path
 
 The review of the calibration (run of b84d1c3) gave C1 to C6. C4 is mended, and C5 halved the macro's cost without
-reaching its budget. The others stay open, each with the fix that it needs.
+reaching its budget in two attempts. The others stay open, each with the fix that it needs.
 
 .. list-table::
    :header-rows: 1
@@ -369,9 +369,12 @@ reaching its budget. The others stay open, each with the fix that it needs.
      - A trim set at 27 C and 1.8 V and used at ff, 125 C and 1.98 V left 9.3 mV rms at the latch (1.42 mV at VIN),
        against 2.4 mV calibrated there and 13.5 mV uncalibrated.
      - serious
-     - Open. The device group that carries the latch's drift is to be found and resized, and CAL's re-run rule
-       stated. The drift bench with per-latch sources is retired with C4, and the drift through VIN is not built.
-     - drift rows through VIN at ff_hot and ss_cold (to be built)
+     - Open. make latch-offset-groups found the group: of 6.34 mV sigma of change per sample from ff at 27 C and
+       1.8 V to ff_hot, the reset and clock devices carry 6.32 mV, and the regeneration pairs, which carry the
+       offset itself, only 0.77 mV (doc/notes/latch-offset-groups.rst). The reset devices are still to be resized
+       and CAL's re-run rule stated. The drift through VIN is not built.
+     - make latch-offset-groups (30 seeds a group at four corners, doc/latch_offset_groups.rst); drift rows
+       through VIN at ff_hot and ss_cold (to be built)
    * - C3
      - The search and its votes leave every threshold within one step on the side of its original offset, 0.575
        step rms where rounding gives 0.29.
@@ -395,8 +398,11 @@ reaching its budget. The others stay open, each with the fix that it needs.
      - The extracted preamplifier's fingers are joined by m, every transient caps its step at 2 ns with gear at
        reltol 2e-4 (1e-3 in the ramps, convert and wake), the model bench compares on a staircase about its own levels instead of
        a second ramp, and the calibration bench's 20 runs gave way to four calibrated ramps
-       (doc/notes/transient-cost.rst). The CI run of 56af978 still took 357 CPU-minutes against 240, so the
-       budget stands in signoff/pending (ci-time).
+       (doc/notes/transient-cost.rst). The CI run of 56af978 still took 357 CPU-minutes against 240. A second
+       attempt found that ngspice cuts trtol to 1 wherever XSPICE runs; xtrtol 7 held only in the power and sleep
+       benches, and the offset search settles for 5 clocks with 5 ns steps. The CI run of 8abb64e took 369, a run's
+       CPU time following what runs beside it by up to a third, so the budget stands in signoff/pending (ci-time),
+       with a latch of fewer trim bits as the next attempt.
      - convergence runs in that note; CI run time and the README's minutes for each bench
    * - C6
      - The latch row kicks VIN behind 600 ohm by 25 to 41 mV peak to peak and VREF behind 10 ohm by 3 to 11 mV,

@@ -191,9 +191,10 @@ run's own wall time where marked):
      - not taken: every code, trim (all 0) and the calibration time held, and both currents within 0.05% at tt,
        but at ff_hot the mean current while calibrating read 0.568 against 0.525 mA, for 9% less time at tt
    * - xtrtol 7, reltol 1e-3 as before
-     - wake, tt
-     - 73 against 106
-     - held: wake 480 ns, READY 982.57 against 982.54 ns, the outer code and the code path the same
+     - wake, tt, then every corner in the CI run of 8abb64e
+     - 73 against 106 at tt
+     - rejected: at tt wake 480 ns, READY 982.57 against 982.54 ns, the outer code and the code path the same,
+       but in the CI run wake-up at ff_hot_rhigh read 580 ns against 480 ns
    * - xtrtol 7
      - power, tt
      - 87 against 159
@@ -232,9 +233,36 @@ run's own wall time where marked):
 The run times moved by up to 30% with the number of runs beside them, so a change was taken only where its run
 beside the old deck, or its count of time points, showed the saving.
 
-**Taken:** xtrtol 7 in the configuration, which the wake, power and sleep benches use; trtol 1 kept in the
-ramp, the convert bench and the calibrated ramp (all three at reltol 1e-3 as before); and the offset search after
-5 clocks with steps of at most 5 ns. The ramp's result shows what the factor bought: trtol 1 at reltol 1e-3 bounds
+**Taken:** xtrtol 7 in the configuration, which the power and sleep benches use; trtol 1 kept in the ramp,
+the convert bench, the wake bench and the calibrated ramp (all four at reltol 1e-3 as before); and the offset
+search after 5 clocks with steps of at most 5 ns. The ramp's result shows what the factor bought: trtol 1 at reltol 1e-3 bounds
 the truncation error about as 7 at 2e-4 does, so the first attempt's reltol 1e-3 had already taken most of what
 xtrtol 7 offers, and the benches that read thresholds cannot take both. The README gives each bench's minutes in
 the CI run that follows.
+
+Result of the second attempt
+----------------------------
+
+The CI run of commit 8abb64e (``bash .ci/run`` in a fresh clone, 58.5 minutes on 8 cores, both configurations
+SIGNOFF PASS, 27 of 27 rows and 4 of 4 faults) took 369 CPU-minutes against 357 in the run of 56af978. The offset
+samples took 79.9 minutes against 90.6, the wake bench 5.4 against 8.0 and the power bench 2.0 against 2.5, but the
+same work cost more beside other runs: the ramp's four runs, with every transition of the earlier run, took 81.6
+minutes against 69.2 (18% more wall time a run), and the model bench, unchanged, 53.4 against 40.6. On 8 cores a
+run's CPU time follows what runs beside it by up to a third, so a change worth less than that cannot be read from
+one CI run, and the two attempts together did not bring the run within 240 CPU-minutes.
+
+That run found two faults in the changes, which the convergence runs on fewer samples had not shown:
+
+- Wake-up at ff_hot_rhigh read 580 ns against 480 ns with xtrtol 7, so the wake bench keeps trtol 1. Rerun alone
+  at ff_hot_rhigh with it (signoff sim), it read 480 ns, READY at 982.53 ns and no code fault.
+- Two of the 30 offset samples at tt moved by one bracket (0.375 mV), sample 10 from 0.1875 to -0.1875 mV and
+  sample 11 from -0.1875 to -0.5625 mV, and the row's sigma from 0.748 to 0.753 mV. Rerun alone, sample 10 moved
+  with either change (5 settling clocks or 5 ns steps), and sample 11 only with both. The search reports the middle
+  of a 0.375 mV bracket, so a threshold close to a bracket's end falls to either side with a change of numerics,
+  which the ten samples of the convergence runs did not hold. The changes are kept: the row and its repeat check
+  hold, and the sigma moved by 0.005 mV.
+
+What is left is the device count. Each latch has 57 transistors, 20 of them in its offset trim, and the trim's
+range follows the latch's offset (14.8 mV sigma at ff_hot), which make latch-offset-groups puts in the
+regeneration pairs (doc/notes/latch-offset-groups.rst). A latch with less offset needs fewer trim bits, and that
+resize is the next attempt.

@@ -63,7 +63,12 @@ signoff/soave.toml in SIGNOFF PASS. The macro's rows were simulated with the pre
 and the ladder, latches and bias block from their schematics with estimated wire loads. A row is met where every
 corner it names meets its limit. The corner ff_hot_rhigh (ff, 1.98 V, 125 C, resistors and capacitors high) is the
 project's own: it is the crossing of the specification's ranges where the input pair has least room.
-doc/datasheet.rst gives each figure with its source.
+doc/datasheet.rst gives each figure with its source. The CI run of commit 8abb64e (58.5 min, both configurations
+SIGNOFF PASS, 27 of 27 rows and 4 of 4 faults) gave every figure of the table to the digits shown but one: wake-up
+at ff_hot_rhigh read 580 ns, because its wake bench ran with xtrtol 7, which the wake bench no longer takes (it keeps
+trtol 1, the setting of the run of 56af978). Beneath the digits shown it read the offset sigma at tt as 0.753 mV
+against 0.748 mV, because the offset search's shorter settling and longer steps put two of the 30 tt samples one
+bracket (0.375 mV) from where they were, and the active current as 0.4746 against 0.4750 mA.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_rhigh | Status |
 |---|---|---|---|---|---|---|
@@ -108,36 +113,44 @@ run; from the two samples of each corner that the bench ran earlier (doc/calibra
 
 ### Run time
 
-The whole signoff run took 357 CPU-minutes in that CI job (user and system time of each `signoff run`, its
-children's included, as `make test` prints it: 356 for signoff/soave.toml and 1 for signoff/soave_preamp.toml), and
-the job 58 minutes on 8 cores. That misses the 240 CPU-minutes that the project allows the run, so that it also
-fits CI's 120 minutes on 2 cores, and stands in signoff/pending (ci-time). The table gives the minutes of every
-bench's runs in that job as `scripts/bench_minutes.py` reads them from signoff's run folders (each run's wall time,
-one thread a run and no more runs than cores, so an upper bound of its CPU time), beside what the same benches of
-commit b84d1c3 took where they were measured.
+The whole signoff run took 357 CPU-minutes in the CI job of commit 56af978 and 369 in the CI job of commit 8abb64e
+(user and system time of each `signoff run`, its children's included, as `make test` prints it: 368 for
+signoff/soave.toml and 1 for signoff/soave_preamp.toml in the later job, which took 58.5 minutes on 8 cores and
+exited 0). That misses the 240 CPU-minutes that the project allows the run, so that it also fits CI's 120 minutes
+on 2 cores, and stands in signoff/pending (ci-time). The table gives the minutes of every bench's runs in both jobs
+as `scripts/bench_minutes.py` reads them from signoff's run folders (each run's wall time, one thread a run and no
+more runs than cores, so an upper bound of its CPU time), beside what the same benches of commit b84d1c3 took where
+they were measured.
 
-| Bench | Runs | Before (commit b84d1c3) | CPU minutes in the CI run |
-|---|---|---|---|
-| offset | 30 samples at tt and 30 at ff_hot | 3.5 a sample (5 samples at tt, measured here) | 90.6 |
-| ramp_calibrated | 2 samples at tt and 2 at ff_hot | 14 to 15 a sample, 20 samples, for the calibration bench it replaces (project record) | 74.5 |
-| ramp | every corner | 47 to 50 a corner here at tt and ff_hot, 54 to 59 in a clean clone elsewhere | 69.2 |
-| model | every corner | not measured alone; it held a second 256-clock transistor ramp | 40.6 |
-| convert | every corner | not measured alone (a 128-clock ramp, 18.1 us) | 34.4 |
-| kick | every corner | not measured at b84d1c3; 2.6 at tt with a 0.1 ns cap over the whole run, measured here | 9.6 |
-| flow | once | not measured alone | 9.1 |
-| sleep | every corner | not measured alone | 8.4 |
-| wake | every corner | not measured alone | 8.0 |
-| power | tt | not measured alone | 2.5 |
-| noise, headroom, encoder | | not measured alone | 0.6 |
-| signoff/soave_preamp.toml (DRC, LVS, extraction, noise) | | not measured alone | 1.0 (its user and system time) |
-| planted faults (sleep, noise and encoder rerun) | | not measured alone | 8.3 |
-| total | | about 85 min on 8 cores for the job of commit e8ee7a9 | 357 |
+| Bench | Runs | Before (commit b84d1c3) | CI run of 56af978 | CI run of 8abb64e |
+|---|---|---|---|---|
+| offset | 30 samples at tt and 30 at ff_hot | 3.5 a sample (5 samples at tt, measured here) | 90.6 | 79.9 |
+| ramp_calibrated | 2 samples at tt and 2 at ff_hot | 14 to 15 a sample, 20 samples, for the calibration bench it replaces (project record) | 74.5 | 72.7 |
+| ramp | every corner | 47 to 50 a corner here at tt and ff_hot, 54 to 59 in a clean clone elsewhere | 69.2 | 81.6 |
+| model | every corner | not measured alone; it held a second 256-clock transistor ramp | 40.6 | 53.4 |
+| convert | every corner | not measured alone (a 128-clock ramp, 18.1 us) | 34.4 | 38.1 |
+| kick | every corner | not measured at b84d1c3; 2.6 at tt with a 0.1 ns cap over the whole run, measured here | 9.6 | 9.7 |
+| flow | once | not measured alone | 9.1 | 9.3 |
+| sleep | every corner | not measured alone | 8.4 | 9.3 |
+| wake | every corner | not measured alone | 8.0 | 5.4 |
+| power | tt | not measured alone | 2.5 | 2.0 |
+| noise, headroom, encoder | | not measured alone | 0.6 | 0.6 |
+| signoff/soave_preamp.toml (DRC, LVS, extraction, noise) | | not measured alone | 1.0 | 1.2 |
+| planted faults (sleep, noise and encoder rerun) | | not measured alone | 8.3 | 6.2 |
+| total | | about 85 min on 8 cores for the job of commit e8ee7a9 | 357 | 369 |
 
-The macro's transients cost about half of what they did, by three changes held by convergence runs
+The first attempt halved the macro's transients by three changes held by convergence runs
 (doc/notes/transient-cost.rst): the extracted preamplifier's fingers joined by m, steps of at most 2 ns with gear at
 reltol 2e-4, and reltol 1e-3 in the benches that read a ramp or a code. The model bench compares on a staircase of
-150 to 180 clocks instead of a second 256-clock ramp. What is left is set by the logic in d_cosim, whose presence
-alone doubles the cost of a transient of the macro, and by the 60 offset samples, whose search needs reltol 2e-4.
+150 to 180 clocks instead of a second 256-clock ramp. The second attempt found why the logic in d_cosim doubled a
+transient's time points (ngspice cuts the truncation-error factor to 1 in a circuit with an XSPICE instance) and
+set xtrtol=7, but the ramps, the convert bench and the wake bench, which read thresholds or calibrate, had to keep
+trtol 1, so it bought time only in the power and sleep benches; the offset search starts after 5 clocks with 5 ns
+steps.
+Its measured total is not below the first's, because the same work costs more or less with what runs beside it:
+the ramp's four runs gave every transition of the earlier job and took 18% more time, and the model bench, which
+did not change, 31% more. What is left is set by the device count of the latch row, whose offset trim is 20 of
+each latch's 57 transistors.
 
 The logic's rows take no analog corner: its bench and reset test run once in Icarus, and its flow times its own
 Liberty corners (ss_n40C_1v60 and ff_n40C_1v95, see the datasheet for why). The drawn preamplifier has a
@@ -175,12 +188,12 @@ its decision from clock to clock at a fixed input (doc/notes/decision-convergenc
 1e-3, the settings that convergence runs against reltol 1e-4 and 0.5 ns steps chose: no offset sample moved, and no
 ramp transition by more than one ramp step (doc/notes/transient-cost.rst). ngspice cuts the truncation-error factor
 trtol from 7 to 1 in any circuit with an XSPICE instance; none of the bridges or d_cosim integrates a state, so the
-configuration sets xtrtol=7, the factor of every bench without the logic, except in the ramp, the convert bench
-and the calibrated ramp, which keep trtol 1 at reltol 1e-3. The sleep bench runs the trapezoidal rule at reltol 1e-6, because
-gear's capacitor currents left a sub-nA mean current negative. The offset search runs in one clocked transient after
-5 clocks of settling, so it reads decisions with the ladder in its clocked steady state, and it checks the levels
-one bracket width either side of its result at once and five clocks later. The crosswise middle latch brought the
-offset sigma at ff_hot from 2.08 to 1.36 mV (doc/notes/centre-offset-hot.rst).
+configuration sets xtrtol=7, the factor of every bench without the logic, except in the ramp, the convert bench, the
+wake bench and the calibrated ramp, which keep trtol 1 at reltol 1e-3. The sleep bench runs the trapezoidal rule at
+reltol 1e-6, because gear's capacitor currents left a sub-nA mean current negative. The offset search runs in one
+clocked transient after 5 clocks of settling, so it reads decisions with the ladder in its clocked steady state, and
+it checks the levels one bracket width either side of its result at once and five clocks later. The crosswise middle
+latch brought the offset sigma at ff_hot from 2.08 to 1.36 mV (doc/notes/centre-offset-hot.rst).
 
 Before the offset trim, every block's shortest bench, the convert, headroom and ramp benches and the 30-sample
 offset run ran at the eleven crossings of the supply, temperature, process and resistor ranges (doc/crossings.rst,
