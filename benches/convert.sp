@@ -4,9 +4,9 @@ soave convert: calibration from power-up, then a 64-clock ramp from -60 to +60 m
 * KLU, which ran a 2 us slice of the ramp in 78 s against 111 s with the default solver
 .options klu
 * The codes here are read over a ramp step of 1.9 mV, and reltol 1e-3 gave every code, trim, time and current of
-* 2e-4 at tt and ff_hot to 0.05% (doc/notes/transient-cost.rst). The calibration keeps trtol 1, which ngspice then
-* leaves in place of the configuration's xtrtol 7: with 7 the nominal trims and the current while calibrating moved.
-.options reltol=1e-3 trtol=1
+* 2e-4 at tt and ff_hot to 0.05% (doc/notes/transient-cost.rst). It keeps the trtol of 1 that ngspice sets with the
+* logic: with xtrtol 7 the nominal trims and the current while calibrating moved.
+.options reltol=1e-3
 
 * the macro with its logic
 xdut vdda 0 vddd 0 vin vref ibias clk en rst_n cal code0 code1 code2 code3 ready soave

@@ -3,6 +3,9 @@ soave power: converting at -2.5 mV, mean over 10 clocks
 .include ../cells/soave.spice
 * KLU, which ran a 2 us slice of the ramp in 78 s against 111 s with the default solver
 .options klu
+* ngspice cuts trtol to 1 wherever the logic's XSPICE instances run; none of them integrates a state, and this mean
+* current came out the same at 7 (doc/notes/transient-cost.rst), so xtrtol keeps the transistors' own factor
+.options xtrtol=7
 
 * the macro with its encoder
 xdut vdda 0 vddd 0 vin vref ibias clk en rst_n cal code0 code1 code2 code3 ready soave

@@ -4,10 +4,10 @@ soave ramp: 256 clocks over +-48 mV scaled by absolute temperature
 * KLU, which ran a 2 us slice of the ramp in 78 s against 111 s with the default solver
 .options klu
 * A ramp step is 0.075 LSB, and reltol 1e-3 moved no transition at tt and two at ff_hot by one step against
-* 1e-4 with 0.5 ns steps (doc/notes/transient-cost.rst), at half the time of 2e-4. This bench keeps trtol 1, which
-* ngspice then leaves in place of the configuration's xtrtol 7: with 7 at 1e-3 two transitions at ff_hot_rhigh moved
-* by two steps against 2e-4, which gave those of trtol 1 exactly.
-.options reltol=1e-3 trtol=1
+* 1e-4 with 0.5 ns steps (doc/notes/transient-cost.rst), at half the time of 2e-4. It keeps the trtol of 1 that
+* ngspice sets with the logic: xtrtol 7 at 1e-3 moved two transitions at ff_hot_rhigh by two steps against 2e-4,
+* which gave those of trtol 1 exactly.
+.options reltol=1e-3
 
 * the macro with its encoder
 xdut vdda 0 vddd 0 vin vref ibias clk en rst_n cal code0 code1 code2 code3 ready soave

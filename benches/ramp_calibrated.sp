@@ -4,10 +4,10 @@ soave ramp, calibrated: calibration from power-up, then 224 clocks over +-42 mV 
 * KLU, which ran a 2 us slice of the ramp in 78 s against 111 s with the default solver
 .options klu
 * A ramp step is 0.075 LSB, and reltol 1e-3 moved three of 30 transitions by one step against 2e-4 (two samples at
-* tt, doc/notes/transient-cost.rst) at less than half its time. This bench keeps trtol 1, which ngspice then leaves
-* in place of the configuration's xtrtol 7: with 7, at 1e-3 or at 2e-4, a latch's last trim step changed and moved a
-* calibrated transition by two ramp steps.
-.options reltol=1e-3 trtol=1
+* tt, doc/notes/transient-cost.rst) at less than half its time. It keeps the trtol of 1 that ngspice sets with the
+* logic: with xtrtol 7, at 1e-3 or at 2e-4, a latch's last trim step changed and moved a calibrated transition by two
+* ramp steps.
+.options reltol=1e-3
 
 * the whole macro: bias block, preamplifier, ladder and the 15 latches with their trims, every latch on the
 * preamplifier's outputs, and the logic through d_cosim, which calibrates the latches from power-up

@@ -7,6 +7,9 @@ soave sleep: en low with the clock running, mean over 10 clocks after 1 us
 * reads no latch decision, runs the trapezoidal rule at reltol 1e-6. At tt gear at 1e-4 gave -2.7 nA, the
 * trapezoidal rule at 1e-4 -0.24 nA, and at 1e-6 and 1e-7 0.85 nA.
 .options method=trap reltol=1e-6
+* ngspice cuts trtol to 1 wherever the logic's XSPICE instances run; none of them integrates a state, and this mean
+* current came out the same at 7 (doc/notes/transient-cost.rst), so xtrtol keeps the transistors' own factor
+.options xtrtol=7
 
 * the macro with its encoder
 xdut vdda 0 vddd 0 vin vref ibias clk en rst_n cal code0 code1 code2 code3 ready soave

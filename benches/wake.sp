@@ -2,9 +2,9 @@ soave wake: from an operating point in power-down, wake at -2.5 mV, then an oute
 .include fixture.spice
 .include ../cells/soave.spice
 .options klu
-* reltol 1e-3 gave every code and time of 2e-4 at tt and ff_hot (doc/notes/transient-cost.rst). This bench keeps
-* trtol 1: with the configuration's xtrtol 7 the first correct code at ff_hot_rhigh came a clock later.
-.options reltol=1e-3 trtol=1
+* reltol 1e-3 gave every code and time of 2e-4 at tt and ff_hot (doc/notes/transient-cost.rst). It keeps the
+* trtol of 1 that ngspice sets with the logic: with xtrtol 7 the first correct code at ff_hot_rhigh came a clock later.
+.options reltol=1e-3
 
 * the macro with its encoder
 xdut vdda 0 vddd 0 vin vref ibias clk en rst_n cal code0 code1 code2 code3 ready soave

@@ -153,9 +153,8 @@ models that integrate a state of their own (cm_analog_integrate) and tightens ev
 well. A resistor, capacitor and diode driven by a 10 MHz pulse (tran 2n 5u, gear) took 3908 time points alone,
 4910 with one d_pullup beside it that drives nothing analog, and 3908 again with ``.options xtrtol=7``, the
 option with which ngspice keeps a given factor for such circuits. None of the code models here (adc_bridge,
-dac_bridge, d_cosim) integrates a state, so the configuration's options now carry xtrtol=7, and a bench with the
-logic judges the transistors' truncation error as every bench without it always has. An explicit trtol=1 in a
-deck keeps the old factor (ngspice then leaves it alone).
+dac_bridge, d_cosim) integrates a state, so a bench with the logic may judge the transistors' truncation error
+with xtrtol=7 as every bench without it always has, where its convergence runs hold that.
 
 **What was tried, one bench at one corner each** (CPU seconds of one ngspice run, with four to eight runs side
 by side on the 8-core machine, against the same deck of the CI run of commit 56af978 run beside it, or the CI
@@ -207,7 +206,7 @@ run's own wall time where marked):
      - calibrated ramp, tt, sample 1
      - 647 and 964 (CI run: 1124 wall)
      - rejected: with 1e-3 two transitions moved by two ramp steps, with 2e-4 one; a latch's last trim step
-       follows the integration error, so this bench keeps trtol 1 (``.options trtol=1`` in the deck)
+       follows the integration error, so this bench keeps trtol 1
    * - device bypass (``bypass=1``)
      - offset, 5 samples at tt and 5 at ff_hot
      - 71 against 107 for sample 1 at tt
@@ -233,9 +232,11 @@ run's own wall time where marked):
 The run times moved by up to 30% with the number of runs beside them, so a change was taken only where its run
 beside the old deck, or its count of time points, showed the saving.
 
-**Taken:** xtrtol 7 in the configuration, which the power and sleep benches use; trtol 1 kept in the ramp,
-the convert bench, the wake bench and the calibrated ramp (all four at reltol 1e-3 as before); and the offset
-search after 5 clocks with steps of at most 5 ns. The ramp's result shows what the factor bought: trtol 1 at reltol 1e-3 bounds
+**Taken:** xtrtol 7 in the power and sleep benches; trtol 1, which ngspice sets with the logic, kept in the
+ramp, the convert bench, the wake bench and the calibrated ramp (all four at reltol 1e-3 as before); and the offset
+search after 5 clocks with steps of at most 5 ns. The CI run of 8abb64e carried xtrtol 7 in the configuration and
+trtol 1 in the ramp, convert and calibrated-ramp decks, which ngspice runs alike; the wake bench's change and the
+move of xtrtol into the two decks that take it came after. The ramp's result shows what the factor bought: trtol 1 at reltol 1e-3 bounds
 the truncation error about as 7 at 2e-4 does, so the first attempt's reltol 1e-3 had already taken most of what
 xtrtol 7 offers, and the benches that read thresholds cannot take both. The README gives each bench's minutes in
 the CI run that follows.

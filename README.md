@@ -144,7 +144,7 @@ The first attempt halved the macro's transients by three changes held by converg
 reltol 2e-4, and reltol 1e-3 in the benches that read a ramp or a code. The model bench compares on a staircase of
 150 to 180 clocks instead of a second 256-clock ramp. The second attempt found why the logic in d_cosim doubled a
 transient's time points (ngspice cuts the truncation-error factor to 1 in a circuit with an XSPICE instance) and
-set xtrtol=7, but the ramps, the convert bench and the wake bench, which read thresholds or calibrate, had to keep
+tried xtrtol=7, but the ramps, the convert bench and the wake bench, which read thresholds or calibrate, had to keep
 trtol 1, so it bought time only in the power and sleep benches; the offset search starts after 5 clocks with 5 ns
 steps.
 Its measured total is not below the first's, because the same work costs more or less with what runs beside it:
@@ -188,8 +188,8 @@ its decision from clock to clock at a fixed input (doc/notes/decision-convergenc
 1e-3, the settings that convergence runs against reltol 1e-4 and 0.5 ns steps chose: no offset sample moved, and no
 ramp transition by more than one ramp step (doc/notes/transient-cost.rst). ngspice cuts the truncation-error factor
 trtol from 7 to 1 in any circuit with an XSPICE instance; none of the bridges or d_cosim integrates a state, so the
-configuration sets xtrtol=7, the factor of every bench without the logic, except in the ramp, the convert bench, the
-wake bench and the calibrated ramp, which keep trtol 1 at reltol 1e-3. The sleep bench runs the trapezoidal rule at
+power and sleep benches set xtrtol=7, the factor of every bench without the logic, while the ramps and the convert
+and wake benches keep trtol 1 at reltol 1e-3. The sleep bench runs the trapezoidal rule at
 reltol 1e-6, because gear's capacitor currents left a sub-nA mean current negative. The offset search runs in one
 clocked transient after 5 clocks of settling, so it reads decisions with the ladder in its clocked steady state, and
 it checks the levels one bracket width either side of its result at once and five clocks later. The crosswise middle
