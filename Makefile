@@ -7,7 +7,7 @@ LOGIC = build/logic/soave_logic.vvp
 LOGIC_SOURCES = rtl/soave_encoder.sv rtl/soave_calibration.sv rtl/soave_logic.sv sim/soave_logic_cosim.sv
 JOBS ?= 8
 
-.PHONY: all build logic encoder top unit test signoff noise-sweep layout extracted crossings crossings-full flow model-linearity model-yield model-yield-calibrated calibration-mismatch latch-offset-groups datasheet-plots clean
+.PHONY: all build logic encoder top unit test signoff noise-sweep layout extracted crossings crossings-full flow model-linearity model-yield model-yield-calibrated calibration-mismatch latch-offset-groups clock-delay datasheet-plots clean
 
 all: build signoff
 
@@ -74,6 +74,10 @@ calibration-mismatch: build
 # at most 4 ngspice runs at once, whatever JOBS says
 latch-offset-groups:
 	$(PYTHON) scripts/latch_offset_groups.py -j 4
+
+# the clock cell with the latch row as its load at five corners in turn, for the record at the head of the deck
+clock-delay:
+	for corner in tt ss_cold ff_hot ff_cold ss_hot; do $(PYTHON) -m soave.kit benches/blocks/clock_delay.cir $$corner || exit 1; done
 
 datasheet-plots:
 	$(PYTHON) scripts/plot_datasheet.py

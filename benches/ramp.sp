@@ -26,7 +26,9 @@ bin_source vin_s 0 v = 0.6 + 48m * (temper + 273.15) / 300.15 * (2 * min(max(tim
 .control
 save v(clk) v(en) v(rst_n) v(ready) v(code0) v(code1) v(code2) v(code3) v(vin_s)
 save v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
-tran 2n 27.1u
+* Steps of at most 5 ns, because the input moves 0.075 LSB a clock: 11% fewer time points than 2 ns, with two
+* transitions at tt one ramp step away and every one at ff_hot the same (doc/notes/transient-cost.rst).
+tran 5n 27.1u
 let input = v(vin_s) - 0.6
 set wr_singlescale
 set wr_vecnames

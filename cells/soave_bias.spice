@@ -25,9 +25,9 @@ XMTRIMPULL VTRIM EN VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=
 XMCLAMP NDIODE ENB VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * enable inverter
-* on in power-down, raises 15 clock gates and wiring (150 fF) in about 1 ns
+* on in power-down, raises the clock cell's NOR and the preamplifier's power-down gates within 1 ns
 XMENBP ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* off in power-down, L 0.5 um for leakage, still pulls 150 fF low in 0.6 ns
+* off in power-down, L 0.5 um for leakage
 XMENBN ENB EN VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends soave_bias

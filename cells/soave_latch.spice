@@ -1,21 +1,7 @@
-.subckt soave_latch VDDA VSSA INP INN REFP REFN CLK EN ENB CAL CALB VTRIM RAISEB4 RAISEB3 RAISEB2 RAISEB1 RAISEB0
+.subckt soave_latch VDDA VSSA INP INN REFP REFN CLKL CAL CALB VTRIM RAISEB4 RAISEB3 RAISEB2 RAISEB1 RAISEB0
 + LOWERB4 LOWERB3 LOWERB2 LOWERB1 LOWERB0 OUT
 
-* local clock, CLKL = CLK or ENB
-* L 0.5 because it is off in power-down
-XGATEP1 GATEMID CLK VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* series with GATEP1, off in power-down
-XGATEP2 CLKB ENB GATEMID VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* minimum, light load on CLK
-XGATEN1 CLKB CLK VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, holds CLKB low in power-down
-XGATEN2 CLKB ENB VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* drives tail and reset gates (about 8 fF), on in power-down
-XCLKP CLKL CLKB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum, CLKL falls within 0.5 ns of CLK
-XCLKN CLKL CLKB VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* estimate
-CCLKL CLKL VSSA 2f
+* The row's clock CLKL comes from the clock cell: low to decide, high to reset, and high in power-down.
 
 * tail switch
 * L 0.5 for leakage, TAIL sits 0.1 V below VDDA at the decision
@@ -87,7 +73,7 @@ XSWLOWER0 LOWER0 LOWERB0 VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad
 XLOWER0 XP VTRIM LOWER0 VDDA sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * regeneration
-* minimum length for speed, on in power-down
+* minimum length for speed
 XLATCHP OP ON XP VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * matched to LATCHP
 XLATCHPB ON OP XN VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -115,32 +101,19 @@ XRESETOP OP CLKL VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 
 XRESETON ON CLKL VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffers
-* Buffers keep the SR latch off OP and ON. Its input load depends on the held state, and loading OP and ON directly moved the threshold by more than 0.5 mV toward the previous decision.
+* The decision stays on OP and ON until CLKL rises, which the clock cell holds back past the logic's registering
+* edge, so ON's buffer is the output and no SR latch follows: T is high from each reset until a decision below the
+* threshold pulls it low. The buffers keep the logic's input off OP and ON, and the one on OP is the matched load,
+* so both regeneration nodes carry the same capacitance.
 * small input load, threshold near VDDA/2
+XBUFFERNP OUT ON VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum
+XBUFFERNN OUT ON VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched to BUFFERNP, the load of OP
 XBUFFERPP OPB OP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* minimum
+* matched to BUFFERNN
 XBUFFERPN OPB OP VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* matched to BUFFERPP
-XBUFFERNP ONB ON VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* minimum
-XBUFFERNN ONB ON VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* nand SR latch, OUT = NAND(OPB, QB)
-* L 0.5 because either pair may be off in power-down
-XSETP1 OUT OPB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 0.5 for leakage
-XSETP2 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* twice minimum for the series pair
-XSETN1 OUT OPB SETMID VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* series with SETN1
-XSETN2 SETMID QB VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* matched to SETP1
-XRESETP1 QB ONB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* matched to SETP2
-XRESETP2 QB OUT VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* matched to SETN1
-XRESETN1 QB ONB RESETMID VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* matched to SETN2
-XRESETN2 RESETMID OUT VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the encoder's input and its wire on OUT, 5 fF, matched on OPB
+COPB OPB VSSA 5f
 
 .ends

@@ -64,7 +64,7 @@ Ports and timing
      - 10 uA bias current
    * - CLK
      - in
-     - conversion clock, the latches sample on its falling edge
+     - conversion clock; the latches decide after its falling edge and reset about 1 ns after its rising edge
    * - EN
      - in
      - power-up, synchronous to CLK, must change while CLK is high
@@ -281,7 +281,7 @@ at zero and the encoder's bench sets to test the calibration's votes. The offset
 clocked steady state and checked one bracket width either side at once and five clocks later. The LSB follows
 1/(gm/ID) of the input pair and so grows with absolute temperature under the constant bias current. Every
 simulation of the macro runs with the gear method, transients with steps of at most 2 ns (5 ns in the offset
-search) at reltol 2e-4, and the ramps, the convert bench and the wake bench at 1e-3 with the truncation-error
+search and the uncalibrated ramp) at reltol 2e-4, and the ramps, the convert bench and the wake bench at 1e-3 with the truncation-error
 factor trtol at 1, which ngspice sets wherever the logic runs; the power and sleep benches keep the analog factor
 of 7 (xtrtol); the sleep bench runs the trapezoidal rule at reltol 1e-6 (doc/notes/decision-convergence.rst,
 doc/notes/transient-cost.rst). The preamplifier's extraction is simulated with its parallel fingers joined by m,
@@ -304,28 +304,39 @@ crosswise, then sees OUTN and OUTP on both pairs. The tap pair passes through ma
 so both pairs see the same series resistance and kick.
 
 The trim's step and range at the latch's input, from the latch_trim block bench (``python3 -m soave.kit
-benches/blocks/latch_trim.cir CORNER``, schematic, the bias block's diode at its current):
+benches/blocks/latch_trim.cir CORNER``, schematic, the bias block's diode at its current, run on commit b328021
+with the changes of the next commit: the latch on the row's clock, without its SR latch). The bench bisects the
+threshold at codes 0, ±1, ±8, 16, 24 and ±31.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Step, 1 to 31 units
+     - Threshold at code 0
+     - Step, code 0 to +1 and to -1
+     - Step, codes 8 to 31
      - Range, 31 units
    * - tt
-     - 2.9 to 3.6 mV
-     - ±105 mV
+     - -0.12 mV
+     - 3.2 and 3.2 mV
+     - 3.5 mV
+     - ±107 mV
    * - ss_cold
-     - 3.1 to 3.8 mV
-     - ±110 mV
+     - -0.04 mV
+     - 3.2 and 3.1 mV
+     - 3.7 mV
+     - ±112 mV
    * - ff_hot
-     - 1.9 to 2.7 mV
-     - ±70 mV
+     - -0.51 mV
+     - 1.6 and 0.5 mV
+     - 2.5 mV
+     - ±72 mV
 
-At ff_hot, where the preamplifier's gain is least (6.5), the step is at most 0.41 mV (0.08 LSB) at VIN and the range 4.7
-times the latch's 14.8 mV offset sigma there. The same bench at the eleven crossings of the specification's ranges
-gave steps of 1.9 to 4.7 mV and ranges of at least ±67.5 mV (ff, 1.98 V, -40 C), and the latch's decision bench
-(latch_tran) met its centre and outer decisions at every crossing with decisions 1.7 to 4.0 ns after the clock.
+At ff_hot, where the preamplifier's gain is least (6.5), a step of 2.5 mV is 0.38 mV (0.08 LSB) at VIN, and the
+range is 4.8 times the latch's 14.8 mV offset sigma there, a figure taken on the latch with its own clock gate and
+SR latch (make latch-offset-groups has not been rerun on the present latch). The eleven crossings of the
+specification's ranges, run on that earlier latch, gave steps of 1.9 to 4.7 mV and ranges of at least ±67.5 mV (ff,
+1.98 V, -40 C); they have not been rerun on the present latch.
 
 A calibration starts at a rising edge of CLK that registers CAL high after a registered low, with EN registered
 high. The logic first waits for READY's wake count, so CAL may rise with EN. It then sets CAL_ON, waits 8 clocks for

@@ -16,9 +16,10 @@ set_timing_derate -late 1.05
 # port budgets
 set outside [at_mean_arrival clk]
 
-# the latches decide on the falling edge, so the thresholds arrive in the second half of the period
+# The latches decide after the falling edge, so the thresholds arrive in the second half of the period. They hold
+# them only until the row's clock resets them, at least 0.88 ns after the rising edge (clock block bench, ff_cold).
 set_input_delay {*}$outside -max 60 [get_ports {t[*]}]
-set_input_delay {*}$outside -min 55 [get_ports {t[*]}]
+set_input_delay {*}$outside -min 0.8 [get_ports {t[*]}]
 
 # en and cal change while clk is high
 set_input_delay {*}$outside -max 50 [get_ports {en cal}]

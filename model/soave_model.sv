@@ -151,7 +151,7 @@ module soave_model (
         return 1.0 - $exp(-(now - woke_at - wake_delay) / wake_tau);
     endfunction
 
-    // decisions on the falling edge, held by the sr latches until the next one
+    // decisions on the falling edge, held past the rising edge that registers them
     // The latches' state at power-up and their decisions before the bias has settled are not defined, so both are
     // given as x.
     initial t = 'x;

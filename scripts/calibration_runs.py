@@ -26,7 +26,7 @@ CENTRE_LIMIT_MV = 1.5
 SPAN_MV = 84
 CLOCKS = 224
 BLOCKS = {"soave_preamp": "preamplifier", "soave_bias": "bias block", "soave_ladder": "ladder",
-          "soave_latch": "latches"}
+          "soave_latch": "latches", "soave_clock": "clock cell"}
 
 
 def commit():
@@ -218,10 +218,11 @@ holds {" and ".join(f"{taken[corner]} at {corner}" for corner in CORNERS)}, so i
     else:
         state = fill(f"This page holds the {SAMPLES} samples at each corner of ``make calibration-mismatch``.")
     bench = fill(f"""Each mismatch sample runs the whole macro with one of signoff's fixed seeds: the bias block, the
-preamplifier, the ladder, the 15 latches with their trims, every latch on the preamplifier's outputs, and the logic
-through d_cosim. The logic calibrates the latches from power-up, and a rising ramp of 224 clocks over +-42 mV x T /
-300.15 K (0.075 LSB a clock) then drives VIN through 600 ohm. soave.dnl finds the transitions from the codes read
-with READY high, and comparator k's threshold is the transition to code k - 8. In these runs {netlisted(results)}""")
+preamplifier, the ladder, the clock cell, the 15 latches with their trims, every latch on the preamplifier's outputs,
+and the logic through d_cosim. The logic calibrates the latches from power-up. A rising ramp of 224 clocks over
++-42 mV x T / 300.15 K (0.075 LSB a clock) then drives VIN through 600 ohm. soave.dnl finds the transitions from the
+codes read with READY high, and comparator k's threshold is the transition to code k - 8. In these runs
+{netlisted(results)}""")
     steps = " and ".join(f"{ramp_step_mv(corner):.3f} mV at {corner}" for corner in CORNERS)
     grain = " and ".join(f"{ramp_step_mv(corner) / 12 ** 0.5:.2f}" for corner in CORNERS)
     residual = fill(f"""Each sample's 15 thresholds are fitted by least squares to a + b (k - 8), which takes up that

@@ -23,6 +23,7 @@ from soave import kit, model  # noqa: E402
 
 DECK = ROOT / "benches" / "blocks" / "latch_offset_groups.cir"
 LATCH = ROOT / "cells" / "soave_latch.spice"
+CLOCK = ROOT / "cells" / "soave_clock.spice"
 RUNS = ROOT / "build" / "latch_offset_groups"
 NETLIST = RUNS / "soave_latch_mult.spice"
 PAGE = ROOT / "doc" / "latch_offset_groups.rst"
@@ -53,11 +54,10 @@ GROUPS = {
     "input pairs": ("input_mult", ["XINP", "XINN", "XREFP", "XREFN"]),
     "tail": ("tail_mult", ["XTAIL"]),
     "regeneration pairs": ("regeneration_mult", ["XLATCHP", "XLATCHPB", "XLATCHN", "XLATCHNB"]),
-    "reset and clock": ("clock_mult", ["XRESETXP", "XRESETXN", "XRESETOP", "XRESETON", "XGATEP1", "XGATEP2",
-                                       "XGATEN1", "XGATEN2", "XCLKP", "XCLKN"]),
+    "reset devices": ("reset_mult", ["XRESETXP", "XRESETXN", "XRESETOP", "XRESETON"]),
     "trim": ("trim_mult", ["XSWRAISE*", "XRAISE*", "XSWLOWER*", "XLOWER*"]),
     "input switches": ("switch_mult", ["XSWINP", "XSWINN", "XSWCALP", "XSWCALN", "XSWREFP", "XSWREFN"]),
-    "output buffers and SR latch": ("output_mult", ["XBUFFER*", "XSET*", "XRESETP*", "XRESETN*"]),
+    "output buffers": ("output_mult", ["XBUFFER*"]),
 }
 
 
@@ -65,7 +65,7 @@ class GroupError(ValueError):
     pass
 
 
-# latch with a mult on every device
+# latch with a mult on every device, and its clock cell
 
 def group_of(device):
     found = [parameter for parameter, patterns in GROUPS.values()
@@ -75,22 +75,35 @@ def group_of(device):
     return found[0]
 
 
-def type_netlist(text):
-    """The latch netlist with mult={GROUP_mult} on each device, its first line saying where it came from."""
-    lines = [f"* typed out by scripts/{Path(__file__).name} from cells/{LATCH.name}, each device with its group's mult"]
-    devices = []
+def with_mult(text, mult):
+    """The netlist with mult(device name) appended to each device line, and the devices' names."""
+    lines, devices = [], []
     for line in text.splitlines():
         if line[:1] in "xX" and "sky130_fd_pr__" in line:
             if re.search(r"\bmult\s*=", line, re.I):
                 raise GroupError(f"{line.split()[0]} already has a mult")
             devices.append(line.split()[0])
-            line = f"{line} mult={{{group_of(line.split()[0])}}}"
+            line = f"{line} mult={mult(line.split()[0])}"
         lines.append(line)
+    return lines, devices
+
+
+def type_netlist(latch, clock):
+    """The latch netlist with mult={GROUP_mult} on each device and the clock cell with every device left out.
+
+    The clock cell drives CLKL, which both halves of the latch share, so it belongs to the fixture and draws no
+    mismatch in any run, like the trim diode."""
+    head = [f"* typed out by scripts/{Path(__file__).name} from cells/{LATCH.name}, each device with its group's mult,"
+            f" and from cells/{CLOCK.name}, each device with mult={LEFT_OUT_TEXT}"]
+    latch_lines, devices = with_mult(latch, lambda name: f"{{{group_of(name)}}}")
     for parameter, patterns in GROUPS.values():
         for pattern in patterns:
             if not any(fnmatch.fnmatchcase(device.upper(), pattern) for device in devices):
                 raise GroupError(f"no device of the latch matches {pattern}")
-    return "\n".join(lines) + "\n"
+    clock_lines, clocked = with_mult(clock, lambda name: LEFT_OUT_TEXT)
+    if not clocked:
+        raise GroupError(f"no device in cells/{CLOCK.name}")
+    return "\n".join(head + latch_lines + clock_lines) + "\n"
 
 
 def multipliers(group):
@@ -239,7 +252,7 @@ def record(summary, null, run):
     if summary["change"]:
         totals.append(summary["change"]["sum"])
         shares_of.append(summary["change"]["sum"] ** 2 / summary["change"]["sigma"][ALL] ** 2)
-    rows.append("   * - sum of the seven groups' variances\n"
+    rows.append(f"   * - sum of the {len(GROUPS)} groups' variances\n"
                 + "\n".join(f"     - {cell(total, share)}" for total, share in zip(totals, shares_of)))
 
     checks = []
@@ -258,8 +271,9 @@ def record(summary, null, run):
 {run['runs']} ngspice runs, {run['cpu'] / 60:.0f} CPU-minutes of ngspice, {run['wall'] / 60:.0f} minutes with
 {run['jobs']} runs at once.""")
     method = fill(f"""The StrongARM latch (schematic) is searched on ideal sources in the fixture of the model's latch
-offset bench, with the common modes of the model bench's threshold run at tt (0.343 V on the signal pair, 0.319 V on
-the tap pair) kept at every corner, so the change between corners is the devices' own. Mismatch is drawn on one
+offset bench, clocked by the clock cell with mult={LEFT_OUT_TEXT} on each of its devices, with the common modes of
+the model bench's threshold run at tt (0.343 V on the signal pair, 0.319 V on the tap pair) kept at every corner,
+so the change between corners is the devices' own. Mismatch is drawn on one
 device group at a time from seeds {SEEDS[0]} to {SEEDS[-1]}, the same seeds at every corner and in every group. Each
 device outside the group takes mult={LEFT_OUT_TEXT}, which the kit's 1.8 V devices use only to divide their threshold
 mismatch, so the group's devices draw the values they draw in the all-devices run. A bisection of {DECISIONS}
@@ -374,7 +388,7 @@ def main(argv=None):
     started = time.time()
     try:
         NETLIST.parent.mkdir(parents=True, exist_ok=True)
-        NETLIST.write_text(type_netlist(LATCH.read_text()))
+        NETLIST.write_text(type_netlist(LATCH.read_text(), CLOCK.read_text()))
 
         # a new folder for every run, so logs of an earlier circuit never pass for this one
         folder = Path(tempfile.mkdtemp(prefix="run-", dir=RUNS))

@@ -25,6 +25,7 @@ def macro(name, trimmed):
         "xbias VDDA VSSA IBIAS EN ENB VBP VTRIM soave_bias",
         "xpreamp VDDA VSSA VIN VREF OUTP OUTN VBP EN ENB soave_preamp",
         "xladder VDDA VSSA VBP " + " ".join(TAPS) + " soave_ladder",
+        "xclock VDDA VSSA CLK ENB CLKL soave_clock",
         "",
         "* comparator k: threshold (k - 8) x 5 mV at the input",
         "* The middle comparator takes the outputs crosswise on its tap pair, so both its pairs carry the signal and its",
@@ -36,7 +37,7 @@ def macro(name, trimmed):
         refs = "OUTN OUTP" if k == 8 else f"{tap(k - 8)} {tap(8 - k)}"
         switches = "CAL CALB" if trimmed else "VSSA VDDA"
         trims = " ".join(trim_lines(k) if trimmed else ["VDDA"] * 10)
-        lines.append(f"xlatch{k} VDDA VSSA OUTP OUTN {refs} CLK EN ENB {switches} VTRIM {trims} T{k} soave_latch")
+        lines.append(f"xlatch{k} VDDA VSSA OUTP OUTN {refs} CLKL {switches} VTRIM {trims} T{k} soave_latch")
     lines += [
         "",
         "* wire load estimates",

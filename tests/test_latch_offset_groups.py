@@ -100,8 +100,13 @@ def test_summary_by_corner(corners):
     assert summary["corners"]["ss_cold"]["sigma"][groups.ALL] == pytest.approx(5.0, rel=1e-12)
 
     # six groups at 1 and the regeneration pairs at 2, against the all-devices 3
+    assert len(groups.GROUPS) == 7
     assert room["sum"] == pytest.approx(math.sqrt(10.0), rel=1e-12)
     assert room["residual"] == pytest.approx(5.0, rel=1e-12)
+
+    # every group at 1 at tt, against the all-devices 4
+    assert summary["corners"]["tt"]["sum"] == pytest.approx(math.sqrt(7.0), rel=1e-12)
+    assert summary["corners"]["tt"]["residual"] == pytest.approx(3.0, rel=1e-12)
 
 
 def test_summary_change(corners):
@@ -133,14 +138,27 @@ def test_summary_without_group_fails(corners):
 # netlist and deck
 
 def test_every_latch_device_in_one_group():
-    text = groups.type_netlist(groups.LATCH.read_text())
-    devices = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(devices) == 57
+    text = groups.type_netlist(groups.LATCH.read_text(), groups.CLOCK.read_text())
+    latch = text[text.index(".subckt soave_latch"):text.index(".subckt soave_clock")]
+    clock = text[text.index(".subckt soave_clock"):]
+    devices = [line for line in latch.splitlines() if line.startswith("X")]
+    assert len(devices) == 43
     assert all(line.count("mult={") == 1 for line in devices)
     assert "scripts/latch_offset_groups.py" in text.splitlines()[0]
-    assert groups.group_of("XRESETXP") == "clock_mult"
-    assert groups.group_of("XRESETP1") == "output_mult"
+    assert groups.group_of("XRESETXP") == "reset_mult"
+    assert groups.group_of("XBUFFERNP") == "output_mult"
     assert groups.group_of("XSWRAISE4") == "trim_mult"
+
+    # the clock cell belongs to the fixture, so none of its devices draws mismatch
+    clocked = [line for line in clock.splitlines() if line.startswith("X")]
+    assert len(clocked) == 6
+    assert all(line.endswith(" mult=1e12") for line in clocked)
+
+
+def test_old_latch_devices_fail():
+    for device in ("XGATEP1", "XCLKN", "XSETN1"):
+        with pytest.raises(groups.GroupError):
+            groups.group_of(device)
 
 
 def test_unknown_device_fails():
@@ -150,7 +168,16 @@ def test_unknown_device_fails():
 
 def test_device_with_mult_fails():
     with pytest.raises(groups.GroupError):
-        groups.type_netlist("XTAIL TAIL CLKL VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=4 mult=2\n")
+        groups.type_netlist("XTAIL TAIL CLKL VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=4 mult=2\n",
+                            groups.CLOCK.read_text())
+    with pytest.raises(groups.GroupError):
+        groups.type_netlist(groups.LATCH.read_text(),
+                            "XDRIVEN CLKL DELAY2 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 mult=2\n")
+
+
+def test_missing_clock_fails():
+    with pytest.raises(groups.GroupError, match="no device"):
+        groups.type_netlist(groups.LATCH.read_text(), "")
 
 
 def test_deck_leaves_out_other_groups():

@@ -1,5 +1,6 @@
 .include $ROOT/cells/soave_bias.spice
 .include $ROOT/cells/soave_ladder.spice
+.include $ROOT/cells/soave_clock.spice
 
 * supplies, one sense source per block
 VDDA vdda 0 {vdd}
@@ -41,8 +42,8 @@ RTAIL tail 0 3.75k
 XBIAS vdda_bias 0 ibias en enb vbp vtrim soave_bias
 XLADDER vdda_ladder 0 vbp tm7 tm6 tm5 tm4 tm3 tm2 tm1 t0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 soave_ladder
 
-* latch row stand-in: 15 clock gates, and two input gates with 10 fF of wiring per tap
-CENB enb 0 150f
+* latch row stand-in: the clock cell on ENB with CLK held high, and two input gates with 10 fF of wiring per tap
+XCLOCK vdda 0 vdda enb clkl soave_clock
 CTM7 tm7 0 30f
 CTM6 tm6 0 30f
 CTM5 tm5 0 30f

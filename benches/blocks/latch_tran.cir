@@ -1,11 +1,11 @@
 .include $ROOT/cells/soave_latch.spice
+.include $ROOT/cells/soave_clock.spice
 
 .param cm=0.32 rin=2k rtap=10k ctap=0.86p
 
 * supplies and controls
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-ven en 0 {vdd}
 venb enb 0 0
 
 * clock, first falling edge at 50 ns
@@ -37,16 +37,19 @@ crefn refn 0 {ctap}
 * trim reference as the bias block sets it, one unit at 0.175 uA; every trim line is high, so no source is on
 itrim vtrim 0 0.175u
 xtrimdiode vtrim vtrim vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch vdda vssa inp inn refp refn clk en enb vssa vdda vtrim vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda out soave_latch
+* the row's clock cell, which in the macro drives all 15 latches
+xclock vdda vssa clk enb clkl soave_clock
+xlatch vdda vssa inp inn refp refn clkl vssa vdda vtrim vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda out soave_latch
 cout out 0 5f
 
 .control
 tran 0.05n 1000n
-wrdata latch_tran.dat v(clk) v(out) v(xlatch.op) v(xlatch.on) i(vdda) v(inp) v(inn) v(refp) v(refn) v(xlatch.tail) v(xlatch.clkl)
+wrdata latch_tran.dat v(clk) v(out) v(xlatch.op) v(xlatch.on) i(vdda) v(inp) v(inn) v(refp) v(refn) v(xlatch.tail) v(clkl)
 
-* OUT high means a positive difference, and a decision is read over the last 9 ns of its half period. The
-* delay runs from CLK to the first of OP and ON at half the supply; a cycle in which neither rises within its
-* half period counts as 1 s, so it cannot pass unseen.
+* OUT high means a positive difference. OUT also stands high through every reset and holds a decision only until
+* CLKL rises after CLK, so a decision is read over the last 9 ns of CLK's low half. The delay runs from CLK to the
+* first of OP and ON at half the supply, so it holds the clock cell's delay; a cycle in which neither rises within
+* its half period counts as 1 s, so it cannot pass unseen.
 let half = v(vdda)[0] / 2
 let sign = 1
 let cycle = 0

@@ -1,14 +1,13 @@
 .include $ROOT/cells/soave_latch.spice
+.include $ROOT/cells/soave_clock.spice
 
-.param cm=0.36
+* the preamplifier's output common mode and T0 at tt
+.param output_cm=0.36 tap_cm=0.36
 
 * supplies and controls
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-ven en 0 {vdd}
 venb enb 0 0
-vcal cal 0 0
-vcalb calb 0 {vdd}
 
 * clock, first falling edge at 50 ns
 vclk clksrc 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
@@ -30,26 +29,29 @@ vlowerb2 lowerb2 0 {vdd}
 vlowerb1 lowerb1 0 {vdd}
 vlowerb0 lowerb0 0 {vdd}
 
-* difference at the signal pair, taps at the common mode
+* difference at the signal pair, taps at zero difference
 vd ind 0 0
-binp inpsrc 0 v={cm + v(ind)/2}
-binn innsrc 0 v={cm - v(ind)/2}
+binp inpsrc 0 v={output_cm + v(ind)/2}
+binn innsrc 0 v={output_cm - v(ind)/2}
 rinp inpsrc inp 2k
 rinn innsrc inn 2k
 cinp inp 0 5p
 cinn inn 0 5p
-vcm cm_s 0 {cm}
+vcm cm_s 0 {tap_cm}
 rrefp cm_s refp 10k
 rrefn cm_s refn 10k
 crefp refp 0 0.86p
 crefn refn 0 0.86p
 
-xlatch vdda vssa inp inn refp refn clk en enb cal calb vtrim raiseb4 raiseb3 raiseb2 raiseb1 raiseb0
+* the row's clock cell, which in the macro drives all 15 latches
+xclock vdda vssa clk enb clkl soave_clock
+xlatch vdda vssa inp inn refp refn clkl vssa vdda vtrim raiseb4 raiseb3 raiseb2 raiseb1 raiseb0
 + lowerb4 lowerb3 lowerb2 lowerb1 lowerb0 out soave_latch
 cout out 0 5f
 
 * For each trim code the threshold at the signal pair is bisected over +-160 mV, one decision a clock after
-* three clocks of settling, so the step and the range of the trim can be read at the corner.
+* three clocks of settling, so the step and the range of the trim can be read at the corner. Each decision is
+* read 40 ns after CLK falls, while CLKL is still low.
 .control
 save v(out) v(vdda)
 let edge = 3

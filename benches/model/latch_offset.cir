@@ -1,4 +1,5 @@
 .include $ROOT/cells/soave_latch.spice
+.include $ROOT/cells/soave_clock.spice
 
 * common modes of the clocked steady state, from the model bench's threshold run
 .param output_cm=0.343 tap_cm=0.319
@@ -20,7 +21,9 @@ vrefn refn 0 {tap_cm}
 * trim reference as the bias block sets it, one unit at 0.175 uA; every trim line is high, so no source is on
 itrim vtrim 0 0.175u
 xtrimdiode vtrim vtrim vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch vdda vssa inp inn refp refn clk en enb vssa vdda vtrim vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda out soave_latch
+* the row's clock cell, which in the macro drives all 15 latches
+xclock vdda vssa clk enb clkl soave_clock
+xlatch vdda vssa inp inn refp refn clkl vssa vdda vtrim vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda out soave_latch
 cout out 0 5f
 
 * bisection of INP - INN over +-48 mV, one decision a clock

@@ -2,6 +2,7 @@
 .include $ROOT/cells/soave_bias.spice
 .include $ROOT/cells/soave_ladder.spice
 .include $ROOT/cells/soave_latch.spice
+.include $ROOT/cells/soave_clock.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/soave.spice
 

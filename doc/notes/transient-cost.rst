@@ -267,3 +267,79 @@ What is left is the device count. Each latch has 57 transistors, 20 of them in i
 range follows the latch's offset (14.8 mV sigma at ff_hot), which make latch-offset-groups puts in the
 regeneration pairs (doc/notes/latch-offset-groups.rst). A latch with less offset needs fewer trim bits, and that
 resize is the next attempt.
+
+Third attempt
+-------------
+
+A transistor of the kit carries its own copy of its model card (the card's sheet resistance follows the
+instance's W and nf), so a macro transient costs about the same per transistor and per Newton iteration whatever
+the transistor does: 740 MB and 4 to 5 ms of matrix load an iteration for the 884 transistors of the offset bench's
+macro. The cost is the product of the transistors and the iterations, and the load on the machine moves the time
+of one run by 10 to 20% even alone, so the variants below were compared by that product as well as by time, each
+on the first 2 us of the convert deck at tt (power-up and the start of the calibration), ngspice-45, one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch row
+     - Transistors
+     - Iterations
+     - Time points
+     - Product against the committed row
+     - CPU time, run alone
+   * - committed: local clock gates, input switches, SR latch (57 a latch)
+     - 884
+     - 16767
+     - 4233
+     - 1
+     - 109 s
+   * - input switches out, window collapsed by the ladder
+     - 797
+     - 17194
+     - 4378
+     - 0.92
+     - 103 s
+   * - and one row clock, driver 15 times a latch's buffer
+     - 713
+     - 19046
+     - 5008
+     - 0.92
+     - 99 s
+   * - and the driver at a quarter
+     - 713
+     - 18319
+     - 4778
+     - 0.88
+     - 91 s
+   * - local clock gates, no SR latch, input switches out
+     - 677
+     - 17413
+     - 4518
+     - 0.80
+     - 69 s
+   * - row clock at a quarter, no SR latch, input switches out
+     - 593
+     - 18960
+     - 5009
+     - 0.76
+     - 84 s
+   * - row clock with a four-stage delay, no SR latch, input switches out
+     - 597
+     - 24283
+     - 6486
+     - 0.98
+     - (not run alone)
+
+The window collapse was dropped because it calibrates the outer latches away from their thresholds
+(doc/notes/latch-row-clock.rst), so the input switches stay. The row taken has one clock driver at a quarter of
+15 latch buffers and no SR latch: 43 transistors a latch and 689 in the macro. On the whole convert bench at tt it
+took 22849 time points against 20299 for the committed row, 12% more, on 22% fewer transistors.
+
+The ramp bench's steps went from 2 ns to 5 ns (11% fewer time points, 46312 against 52020 at tt). Against 2 ns on
+the new row two transitions at tt moved by one ramp step and none at ff_hot. The calibrated ramp at 5 ns moved one
+transition of sample 2 at tt by two steps, so it keeps 2 ns; the convert and wake benches and the model's
+staircase were not tried at 5 ns.
+
+The removal of the trim's devices was measured too: with the trim left out the offset bench's macro took 30.9 s
+against 46.1 s on 1 us at tt with five runs at once, so the trim, 20 of each latch's transistors, is now the
+largest part of the row's cost. It can shrink only with the latch's offset, which sets its range.

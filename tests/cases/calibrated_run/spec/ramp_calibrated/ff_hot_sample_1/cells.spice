@@ -7,8 +7,11 @@
 .subckt soave_bias VDDA VSSA IBIAS EN ENB VBP VTRIM
 .ends
 * soave_ladder
-.subckt soave_ladder VDDA VSSA VBP
+.subckt soave_ladder VDDA VSSA VBP OUTP OUTN CAL CALB
 .ends
 * soave_latch
-.subckt soave_latch VDDA VSSA INP INN OUT
+.subckt soave_latch VDDA VSSA INP INN REFP REFN CLKL VTRIM OUT
+.ends
+* soave_clock
+.subckt soave_clock VDDA VSSA CLK ENB CLKL
 .ends

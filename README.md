@@ -11,13 +11,14 @@ and a 10 uA bias current come from the chip.
  VIN  ----->| preamp    |------------->| 15 x StrongARM     |---------->| logic       |--> CODE[3:0]
  VREF ----->| gain 8    |              | + offset trim      |  trims    | encoder and |--> READY
             +--+-----+--+              | + input switches   |<----------| calibration |<-- CAL
-          IREF |     | VBP             | + SR latch         | CAL_ON    | SV, on CLK  |<-- RST_N
+          IREF |     | VBP             |                    | CAL_ON    | SV, on CLK  |<-- RST_N
             +--+---+ |                 |                    |<----------|             |
-            |      | |   +-----------+ +-^---------^------^-+<-- CLK -->+-------------+
- IBIAS ---->| bias |-+-->| ladder    |---+ taps    |      | VTRIM
- EN ------->| PD   |     | t(-7)..   |             | ENB  |
-            +--+-+-+     +-----------+             |      |
-               | +---------------------------------+      |
+            |      | |   +-----------+ +-^-------^--------^-+           +-------------+
+ IBIAS ---->| bias |-+-->| ladder    |---+ taps  | CLKL   | VTRIM              ^
+ EN ------->| PD   |     | t(-7)..   |           |        |                    |
+            +--+-+-+     +-----------+     +-----+-----+  |                    |
+               | +------------------------>| row clock |<-|--- CLK -----------+
+               |                     ENB   +-----------+  |
                +------------------------------------------+
 ```
 
@@ -27,7 +28,10 @@ the output common mode sits at 0.36 V and the pair stays saturated at fast, hot 
 sink leaves saturation at the outer thresholds themselves (48 mV short in the headroom bench), and the DNL rows
 judge the compression that this adds.
 Each latch has two PMOS input pairs and compares the preamplifier's output with a tap pair of a res_high_po
-ladder fed from a tail-mirrored current, decides on the falling edge of CLK and holds its decision in an SR latch.
+ladder fed from a tail-mirrored current. One clock driver (soave_clock) gives the row CLKL, CLK or ENB: each latch
+decides after the falling edge of CLK and holds its decision on its regeneration nodes until CLKL rises, which the
+driver's slow edge puts at least 0.88 ns after the rising edge of CLK that registers it, so the latches need no SR
+latch (clock block bench, make clock-delay).
 The middle latch takes OUTN and OUTP crosswise on its tap pair instead of the centre tap twice, so both of its
 pairs carry the signal, its offset at the input halves, and its threshold stays at zero without the ladder.
 The encoder applies three-input majority bubble correction, counts the ones less 8 and registers the two's
@@ -261,6 +265,8 @@ ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-s
 | `make model-yield` | the model's DNL yield over 1000 draws of comparator offsets at tt and ff_hot (doc/model_yield.rst) |
 | `make calibration-mismatch` | the ramp after calibration over 30 mismatch samples at tt and ff_hot: each comparator's threshold sigma about its sample's fitted line, the centre's sigma, and each sample's DNL and missing codes (doc/calibration_mismatch.rst) |
 | `make model-yield-calibrated` | the model's DNL yield with the residuals of `make calibration-mismatch`, beside the uncalibrated one (doc/model_yield.rst) |
+| `make latch-offset-groups` | the latch's offset with mismatch on one device group at a time, 30 seeds at four corners (doc/latch_offset_groups.rst) |
+| `make clock-delay` | the row clock's delays and the latches' hold after CLK at five corners, recorded at the head of benches/blocks/clock_delay.cir |
 | `make datasheet-plots` | the datasheet's curves from the last signoff run in build/ |
 | `python3 -m soave.kit benches/blocks/NAME.cir [CORNER]` | one block bench at one corner |
 
