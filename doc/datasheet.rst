@@ -99,7 +99,10 @@ Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff,
 1.98 V, 125 C, low) and ff_hot_rhigh (ff, 1.98 V, 125 C, high), where the input pair has least room. Every judged
-row below is met at each corner it names. The kick rows are stretch rows, printed and not judged yet.
+row below is met at each corner it names. The kick rows are stretch rows, printed and not judged yet. The figures
+come from the CI run of commit 55e07a6 (the latch row on one clock driver without SR latches); the noise figures,
+the tail and pair margins, the code-path rows and the calibration time were the same to the digits shown in the run
+of 56af978. The mean LSB at ff_hot_rhigh is over its stretch limit (design review R3).
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +144,7 @@ row below is met at each corner it names. The kick rows are stretch rows, printe
      - -
    * - Window-centre offset sigma before trim, 30 mismatch samples
      - transistors, extracted
-     - 0.75 mV
+     - 0.89 mV
      - -
      - -
      - -
@@ -150,29 +153,29 @@ row below is met at each corner it names. The kick rows are stretch rows, printe
      - transistors, extracted
      - -
      - -
-     - 1.33 mV
+     - 1.21 mV
      - -
      - 2 mV
    * - DNL on a 256-clock ramp, nominal devices
      - transistors, extracted
-     - -0.08 to 0.13 LSB
+     - -0.09 to 0.19 LSB
      - -0.02 to 0.05 LSB
-     - -0.07 to 0.18 LSB
-     - -0.14 to 0.33 LSB
+     - -0.11 to 0.21 LSB
+     - -0.09 to 0.37 LSB
      - ±0.5 LSB
    * - Mean LSB
      - transistors, extracted
-     - 5.30 mV
+     - 5.36 mV
      - 4.45 mV
-     - 5.90 mV
-     - 6.36 mV
+     - 6.15 mV
+     - 6.54 mV
      - 3.5 to 6.5 mV (stretch)
    * - Model transition levels against a transistor staircase, largest difference
      - model and transistors, extracted
      - 0.07 LSB
      - 0.07 LSB
-     - 0.17 LSB
-     - 0.24 LSB
+     - 0.16 LSB
+     - 0.23 LSB
      - 0.3 LSB
    * - Wake-up from power-down to the first correct code at -2.5 mV
      - transistors, extracted
@@ -183,17 +186,17 @@ row below is met at each corner it names. The kick rows are stretch rows, printe
      - 1 us
    * - VDDA current, converting at -2.5 mV
      - transistors, extracted
-     - 0.475 mA
+     - 0.474 mA
      - -
      - -
      - -
      - 0.6 mA at tt
    * - VDDA current, powered down, CLK running
      - transistors, extracted
-     - 0.0010 uA
-     - 0.0009 uA
-     - 0.0221 uA
-     - 0.0221 uA
+     - 0.0007 uA
+     - 0.0008 uA
+     - 0.0156 uA
+     - 0.0156 uA
      - 2 uA
    * - Tail source-drain voltage across the window
      - transistors, extracted
@@ -239,25 +242,25 @@ row below is met at each corner it names. The kick rows are stretch rows, printe
      - 30 units
    * - Kick at VIN behind 600 ohm, peak to peak (not judged)
      - transistors, extracted
-     - 25.1 mV
-     - 11.6 mV
-     - 41.3 mV
-     - 34.7 mV
+     - 25.0 mV
+     - 11.5 mV
+     - 41.0 mV
+     - 34.5 mV
      - 5 mV (stretch)
    * - Kick at VREF behind 10 ohm, peak to peak (not judged)
      - transistors, extracted
-     - 6.3 mV
-     - 2.8 mV
-     - 10.8 mV
-     - 9.5 mV
+     - 5.0 mV
+     - 2.2 mV
+     - 8.5 mV
+     - 7.5 mV
      - 5 mV (stretch)
 
    * - VDDA current while the convert bench calibrates, and while it converts after (not judged)
      - transistors, extracted
-     - 0.478, 0.475 mA
-     - 0.436, 0.432 mA
-     - 0.525, 0.523 mA
-     - 0.521, 0.518 mA
+     - 0.477, 0.474 mA
+     - 0.435, 0.432 mA
+     - 0.522, 0.521 mA
+     - 0.518, 0.516 mA
      - -
    * - Ladder midpoint less the preamplifier's output common mode (not judged)
      - transistors, extracted

@@ -346,7 +346,7 @@ added T1 to T6.
      - every bench with the logic in a clone with capitals in its path
 
 The review of the calibration (run of b84d1c3) gave C1 to C6. C4 is mended, and C5 halved the macro's cost without
-reaching its budget in two attempts. The others stay open, each with the fix that it needs.
+reaching its budget in three attempts. The others stay open, each with the fix that it needs.
 
 .. list-table::
    :header-rows: 1
@@ -401,8 +401,11 @@ reaching its budget in two attempts. The others stay open, each with the fix tha
        (doc/notes/transient-cost.rst). The CI run of 56af978 still took 357 CPU-minutes against 240. A second
        attempt found that ngspice cuts trtol to 1 wherever XSPICE runs; xtrtol 7 held only in the power and sleep
        benches, and the offset search settles for 5 clocks with 5 ns steps. The CI run of 8abb64e took 369, a run's
-       CPU time following what runs beside it by up to a third, so the budget stands in signoff/pending (ci-time),
-       with a latch of fewer trim bits as the next attempt.
+       CPU time following what runs beside it by up to a third. A third attempt cut the latch from 57 transistors
+       to 43 (one row clock, no SR latches) and the ramp's steps to 5 ns; the CI run of 55e07a6 took 390, the
+       fewer transistors outweighed by more time points. After three attempts the budget stands in
+       signoff/pending (ci-time) as out of reach for this latch row, best 357; it needs a latch with a third of
+       the offset and fewer trim bits.
      - convergence runs in that note; CI run time and the README's minutes for each bench
    * - C6
      - The latch row kicks VIN behind 600 ohm by 25 to 41 mV peak to peak and VREF behind 10 ohm by 3 to 11 mV,
@@ -410,3 +413,42 @@ reaching its budget in two attempts. The others stay open, each with the fix tha
      - moderate
      - Open. Smaller latch input pairs where the trim's range allows, or isolation at the preamplifier's outputs.
      - kick bench at every corner (stretch rows)
+
+The third attempt at the run time (doc/notes/transient-cost.rst) changed the latch row, and its runs added these
+cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Without its SR latch a latch holds its decision only until CLKL rises. If the reset reaches T before the
+       encoder registers it on the rising edge of CLK, the code is taken from a latch in reset, which reads high.
+     - serious
+     - One row clock whose driver, a quarter of 15 per-latch buffers, puts T's first change 0.88 ns after CLK's
+       rising edge at ff_cold and 1.0 to 1.7 ns at the other corners and crossings. The encoder's flow takes 0.8 ns
+       as the least input delay on T, so a shorter path shows as negative hold slack.
+     - clock block bench (make clock-delay, and its hold limit in make crossings); row flow_hold; rows code_path,
+       code_path_ramp, code_path_wake and code_path_ramp_calibrated, which compare CODE with T at every registering
+       edge
+   * - R2
+     - A calibration with the window collapsed (the preamplifier's outputs and the string shorted, no input
+       switches) calibrates each latch at zero difference on both pairs. An outer latch decides with 280 mV on each
+       pair, and on 12 seeds of one latch the offset there differed from the offset at zero by 5.4 mV rms at tt
+       (0.7 mV at VIN) and 3.0 mV at ff_hot.
+     - serious
+     - Dropped before it landed; the input switches stay (doc/notes/latch-row-clock.rst).
+     - the single-latch runs in that note
+   * - R3
+     - The row clock's slower edge kicks the taps less, so the ladder's span shrinks less at the decision and the
+       mean LSB grows where the preamplifier's gain is least: 6.15 mV at ff_hot against 5.90 mV, and 6.50 mV at
+       ff_hot_rhigh against 6.36 mV, at the stretch limit of 6.5 mV (ramp bench at each corner alone, 2 ns steps).
+     - minor
+     - None: the stretch row gates nothing, and the DNL rows, against the mean step, hold (0.30 LSB at
+       ff_hot_rhigh against 0.33).
+     - rows mean_lsb (stretch) and dnl at every corner

@@ -343,3 +343,20 @@ staircase were not tried at 5 ns.
 The removal of the trim's devices was measured too: with the trim left out the offset bench's macro took 30.9 s
 against 46.1 s on 1 us at tt with five runs at once, so the trim, 20 of each latch's transistors, is now the
 largest part of the row's cost. It can shrink only with the latch's offset, which sets its range.
+
+Result of the third attempt
+---------------------------
+
+The CI run of commit 55e07a6 (``bash .ci/run`` in a fresh clone, 63 minutes on 8 cores, both configurations
+SIGNOFF PASS, 27 of 27 rows and 4 of 4 faults) took 390 CPU-minutes, against 369 and 357 in the two runs before.
+The new row's transients took more time points than the old row's where the latches switch most: the wake bench
+5219 against 2781 at tt, the convert bench 22849 against 20299, and the ramp at 5 ns 46312 against 45489 at 2 ns on
+the old row. The offset samples, which print no count, took 1.5 minutes each against 1.2. The flow, whose input
+did not change, took 11.5 minutes against 9.3, so the machine's share of the difference is not known. On the
+measure of the slices the row costs a quarter less per iteration, and its time points took that back.
+
+Three recorded attempts leave the whole run at 357 CPU-minutes at best, against 240. The cost is set by the
+transistors of the latch row and the time points that its decisions need; the largest part of the row left is the
+offset trim, 20 of each latch's 43 transistors, whose 31 units either way follow from the latch's 14.8 mV offset
+sigma at ff_hot. The budget stays in signoff/pending as out of reach for this row until a latch with a third of
+that offset lets the trim lose bits.

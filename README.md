@@ -61,29 +61,29 @@ a loop added later needs its own row.
 
 ## Results
 
-The figures below come from the CI run that `bash .ci/run` made in a fresh clone of commit 56af978 on 2026-12-26
-on 8 cores (58 min for the whole job), in which signoff/soave_preamp.toml ended in SIGNOFF PASS and
-signoff/soave.toml in SIGNOFF PASS. The macro's rows were simulated with the preamplifier from its extracted layout
-and the ladder, latches and bias block from their schematics with estimated wire loads. A row is met where every
-corner it names meets its limit. The corner ff_hot_rhigh (ff, 1.98 V, 125 C, resistors and capacitors high) is the
-project's own: it is the crossing of the specification's ranges where the input pair has least room.
-doc/datasheet.rst gives each figure with its source. The CI run of commit 8abb64e (58.5 min, both configurations
-SIGNOFF PASS, 27 of 27 rows and 4 of 4 faults) gave every figure of the table to the digits shown but one: wake-up
-at ff_hot_rhigh read 580 ns, because its wake bench ran with xtrtol 7, which the wake bench no longer takes (it keeps
-trtol 1, the setting of the run of 56af978). Beneath the digits shown it read the offset sigma at tt as 0.753 mV
-against 0.748 mV, because the offset search's shorter settling and longer steps put two of the 30 tt samples one
-bracket (0.375 mV) from where they were, and the active current as 0.4746 against 0.4750 mA.
+The figures below come from the CI run that `bash .ci/run` made in a fresh clone of commit 55e07a6 on 2026-12-27
+on 8 cores (63 min for the whole job, 206 unit tests passed), in which signoff/soave_preamp.toml ended in SIGNOFF
+PASS and signoff/soave.toml in SIGNOFF PASS, 27 of 27 rows and 4 of 4 faults. The macro's rows were simulated with
+the preamplifier from its extracted layout and the ladder, latches, clock driver and bias block from their
+schematics with estimated wire loads. A row is met where every corner it names meets its limit. The corner
+ff_hot_rhigh (ff, 1.98 V, 125 C, resistors and capacitors high) is the project's own: it is the crossing of the
+specification's ranges where the input pair has least room. doc/datasheet.rst gives each figure with its source;
+where it still quotes the run of 56af978, before the latch row lost its local clock gates and SR latches, it says
+so. Against that run the new row kicks VREF less (8.5 against 10.8 mV at ff_hot) and shrinks the ladder's span less
+at the decision, so the mean LSB grew where the preamplifier's gain is least and reached 6.54 mV at ff_hot_rhigh,
+over the stretch limit (design review R3); the centre offset's sigma over the 30 samples at tt rose from 0.75 to
+0.89 mV, and fell from 1.33 to 1.21 mV at ff_hot, on draws that differ because the latch has fewer devices.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_rhigh | Status |
 |---|---|---|---|---|---|---|
 | Converter function (code faults, 64-clock ramp after calibration) | 0 | 0 | 0 | 0 | 0 | met |
 | Noise figure from 600 ohm, 100 kHz to 10 MHz | at most 6 dB | 4.07 dB | 3.42 dB | 4.80 dB | 4.51 dB | met |
-| Window-centre offset sigma before trim, 30 mismatch samples | at most 2 mV | 0.75 mV | | | | met |
-| DNL, 256-clock ramp, nominal devices | within ±0.5 LSB | -0.08 to 0.13 | -0.02 to 0.05 | -0.07 to 0.18 | -0.14 to 0.33 | met |
+| Window-centre offset sigma before trim, 30 mismatch samples | at most 2 mV | 0.89 mV | | | | met |
+| DNL, 256-clock ramp, nominal devices | within ±0.5 LSB | -0.09 to 0.19 | -0.02 to 0.05 | -0.11 to 0.21 | -0.09 to 0.37 | met |
 | Wake-up to the first correct code, from power-down | at most 1000 ns | 480 ns | 580 ns | 480 ns | 480 ns | met |
-| Analog current powered down | at most 2 uA | 0.0010 uA | 0.0009 uA | 0.022 uA | 0.022 uA | met |
-| Active supply current at 10 MS/s | at most 0.6 mA | 0.475 mA | | | | met |
-| Model transition levels against transistors | at most 0.3 LSB | 0.07 LSB | 0.07 LSB | 0.17 LSB | 0.24 LSB | met |
+| Analog current powered down | at most 2 uA | 0.0007 uA | 0.0008 uA | 0.016 uA | 0.016 uA | met |
+| Active supply current at 10 MS/s | at most 0.6 mA | 0.474 mA | | | | met |
+| Model transition levels against transistors | at most 0.3 LSB | 0.07 LSB | 0.07 LSB | 0.16 LSB | 0.23 LSB | met |
 | Tail source-drain voltage across the window | at least 0.3 V | 0.728 V | 0.337 V | 1.167 V | 1.164 V | met |
 | Logic bench, failed checks (model and logic in Icarus) | 0 | 0 | | | | met |
 | Logic reset test, unknown output bits | 0 | 0 | | | | met |
@@ -91,19 +91,19 @@ bracket (0.375 mV) from where they were, and the active current as 0.4746 agains
 | Logic hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.192 ns | | | | met |
 | Logic routing and antenna violations | 0 | 0 | | | | met |
 | Noise figure at tt (stretch) | at most 4.5 dB | 4.07 dB | | | | met |
-| Mean LSB (stretch) | 3.5 to 6.5 mV | 5.30 mV | 4.45 mV | 5.90 mV | 6.36 mV | met |
-| Window-centre offset sigma before trim at ff_hot, 30 samples (project row) | at most 2 mV | | | 1.33 mV | | met |
+| Mean LSB (stretch) | 3.5 to 6.5 mV | 5.36 mV | 4.45 mV | 6.15 mV | 6.54 mV | missed at ff_hot_rhigh, stretch |
+| Window-centre offset sigma before trim at ff_hot, 30 samples (project row) | at most 2 mV | | | 1.21 mV | | met |
 | Input pair saturation margin at the outer thresholds (project row) | at least 0 V | 0.448 V | 0.684 V | 0.159 V | 0.023 V | met |
 | Offset search repeats outside its bracket (project row) | 1 in every sample | 1 | | 1 | | met |
 | Registered codes unlike the latches' decoded decisions, convert, ramp and wake benches (project rows) | 0 | 0 | 0 | 0 | 0 | met |
 | First code after READY at +33.5 mV unlike the settled code (project row) | 0 | 0 | 0 | 0 | 0 | met |
 | Calibration time, CAL with EN to READY (project row) | at most 20 us | 3.98 us | 3.98 us | 3.98 us | 3.98 us | met |
 | Largest trim after calibration, nominal devices (project row) | at most 30 units | 0 | 0 | 0 | 0 | met |
-| DNL after calibration through VIN, 2 mismatch samples, every one (project row) | within ±0.5 LSB | -0.22 to 0.20 | | -0.25 to 0.19 | | met |
-| Window-centre offset after calibration through VIN, 2 samples, every one (project row) | within ±1.5 mV | 0.002 mV | | 0.003 mV | | met |
+| DNL after calibration through VIN, 2 mismatch samples, every one (project row) | within ±0.5 LSB | -0.23 to 0.14 | | -0.20 to 0.29 | | met |
+| Window-centre offset after calibration through VIN, 2 samples, every one (project row) | within ±1.5 mV | 0.38 mV | | 0.50 mV | | met |
 | Registered codes unlike the latches' decisions, ramp after calibration, 2 samples (project row) | 0 | 0 | | 0 | | met |
-| Kick at VIN behind 600 ohm, peak to peak (stretch, project row) | at most 5 mV | 25.1 mV | 11.6 mV | 41.3 mV | 34.7 mV | missed, not judged yet |
-| Kick at VREF behind 10 ohm, peak to peak (stretch, project row) | at most 5 mV | 6.3 mV | 2.8 mV | 10.8 mV | 9.5 mV | missed, not judged yet |
+| Kick at VIN behind 600 ohm, peak to peak (stretch, project row) | at most 5 mV | 25.0 mV | 11.5 mV | 41.0 mV | 34.5 mV | missed, not judged yet |
+| Kick at VREF behind 10 ohm, peak to peak (stretch, project row) | at most 5 mV | 5.0 mV | 2.2 mV | 8.5 mV | 7.5 mV | missed, not judged yet |
 
 The calibrated rows take their figures from the converter as it runs: the logic calibrates from power-up with
 every latch on the preamplifier's outputs and VIN through 600 ohm, and a 224-clock ramp at the ramp bench's step
@@ -117,31 +117,32 @@ run; from the two samples of each corner that the bench ran earlier (doc/calibra
 
 ### Run time
 
-The whole signoff run took 357 CPU-minutes in the CI job of commit 56af978 and 369 in the CI job of commit 8abb64e
-(user and system time of each `signoff run`, its children's included, as `make test` prints it: 368 for
-signoff/soave.toml and 1 for signoff/soave_preamp.toml in the later job, which took 58.5 minutes on 8 cores and
-exited 0). That misses the 240 CPU-minutes that the project allows the run, so that it also fits CI's 120 minutes
-on 2 cores, and stands in signoff/pending (ci-time). The table gives the minutes of every bench's runs in both jobs
+The whole signoff run took 357 CPU-minutes in the CI job of commit 56af978, 369 in that of commit 8abb64e and 390 in
+that of commit 55e07a6 (user and system time of each `signoff run`, its children's included, as `make test` prints
+it: 388.8 for signoff/soave.toml and 1.3 for signoff/soave_preamp.toml in the last job, which took 63 minutes on 8
+cores and exited 0). That misses the 240 CPU-minutes that the project allows the run, so that it also fits CI's 120
+minutes on 2 cores. After three recorded attempts it stands in signoff/pending (ci-time) as out of reach for the
+present latch row, with 357 as its best figure. The table gives the minutes of every bench's runs in the three jobs
 as `scripts/bench_minutes.py` reads them from signoff's run folders (each run's wall time, one thread a run and no
 more runs than cores, so an upper bound of its CPU time), beside what the same benches of commit b84d1c3 took where
 they were measured.
 
-| Bench | Runs | Before (commit b84d1c3) | CI run of 56af978 | CI run of 8abb64e |
-|---|---|---|---|---|
-| offset | 30 samples at tt and 30 at ff_hot | 3.5 a sample (5 samples at tt, measured here) | 90.6 | 79.9 |
-| ramp_calibrated | 2 samples at tt and 2 at ff_hot | 14 to 15 a sample, 20 samples, for the calibration bench it replaces (project record) | 74.5 | 72.7 |
-| ramp | every corner | 47 to 50 a corner here at tt and ff_hot, 54 to 59 in a clean clone elsewhere | 69.2 | 81.6 |
-| model | every corner | not measured alone; it held a second 256-clock transistor ramp | 40.6 | 53.4 |
-| convert | every corner | not measured alone (a 128-clock ramp, 18.1 us) | 34.4 | 38.1 |
-| kick | every corner | not measured at b84d1c3; 2.6 at tt with a 0.1 ns cap over the whole run, measured here | 9.6 | 9.7 |
-| flow | once | not measured alone | 9.1 | 9.3 |
-| sleep | every corner | not measured alone | 8.4 | 9.3 |
-| wake | every corner | not measured alone | 8.0 | 5.4 |
-| power | tt | not measured alone | 2.5 | 2.0 |
-| noise, headroom, encoder | | not measured alone | 0.6 | 0.6 |
-| signoff/soave_preamp.toml (DRC, LVS, extraction, noise) | | not measured alone | 1.0 | 1.2 |
-| planted faults (sleep, noise and encoder rerun) | | not measured alone | 8.3 | 6.2 |
-| total | | about 85 min on 8 cores for the job of commit e8ee7a9 | 357 | 369 |
+| Bench | Runs | Before (commit b84d1c3) | CI run of 56af978 | CI run of 8abb64e | CI run of 55e07a6 |
+|---|---|---|---|---|---|
+| offset | 30 samples at tt and 30 at ff_hot | 3.5 a sample (5 samples at tt, measured here) | 90.6 | 79.9 | 87.2 |
+| ramp_calibrated | 2 samples at tt and 2 at ff_hot | 14 to 15 a sample, 20 samples, for the calibration bench it replaces (project record) | 74.5 | 72.7 | 79.1 |
+| ramp | every corner | 47 to 50 a corner here at tt and ff_hot, 54 to 59 in a clean clone elsewhere | 69.2 | 81.6 | 81.7 |
+| model | every corner | not measured alone; it held a second 256-clock transistor ramp | 40.6 | 53.4 | 56.6 |
+| convert | every corner | not measured alone (a 128-clock ramp, 18.1 us) | 34.4 | 38.1 | 37.3 |
+| kick | every corner | not measured at b84d1c3; 2.6 at tt with a 0.1 ns cap over the whole run, measured here | 9.6 | 9.7 | 8.9 |
+| flow | once | not measured alone | 9.1 | 9.3 | 11.5 |
+| sleep | every corner | not measured alone | 8.4 | 9.3 | 7.3 |
+| wake | every corner | not measured alone | 8.0 | 5.4 | 9.0 |
+| power | tt | not measured alone | 2.5 | 2.0 | 2.0 |
+| noise, headroom, encoder | | not measured alone | 0.6 | 0.6 | 0.6 |
+| signoff/soave_preamp.toml (DRC, LVS, extraction, noise) | | not measured alone | 1.0 | 1.2 | 1.3 |
+| planted faults (sleep, noise and encoder rerun) | | not measured alone | 8.3 | 6.2 | 6.6 |
+| total | | about 85 min on 8 cores for the job of commit e8ee7a9 | 357 | 369 | 390 |
 
 The first attempt halved the macro's transients by three changes held by convergence runs
 (doc/notes/transient-cost.rst): the extracted preamplifier's fingers joined by m, steps of at most 2 ns with gear at
@@ -153,8 +154,13 @@ trtol 1, so it bought time only in the power and sleep benches; the offset searc
 steps.
 Its measured total is not below the first's, because the same work costs more or less with what runs beside it:
 the ramp's four runs gave every transition of the earlier job and took 18% more time, and the model bench, which
-did not change, 31% more. What is left is set by the device count of the latch row, whose offset trim is 20 of
-each latch's 57 transistors.
+did not change, 31% more. The third attempt cut the latch from 57 transistors to 43: one clock driver for the row in
+place of 15 local gates, no SR latches, the latches' hold after CLK from the driver's slow edge (0.88 ns at ff_cold),
+and 5 ns steps in the ramp. Its job took 390 minutes: the fewer transistors cost less per iteration, but the row
+took more time points (the wake bench 5219 against 2781 at tt, the convert bench 22849 against 20299), and the
+offset samples, 1.5 minutes each against 1.2, did not get cheaper; the flow, whose input did not change, took 11.5
+minutes against 9.3. What is left is the trim, 20 of each latch's 43 transistors, whose range follows the latch's
+offset (doc/notes/transient-cost.rst).
 
 The logic's rows take no analog corner: its bench and reset test run once in Icarus, and its flow times its own
 Liberty corners (ss_n40C_1v60 and ff_n40C_1v95, see the datasheet for why). The drawn preamplifier has a
