@@ -52,7 +52,7 @@ VSINK at VSSA.
 The preamplifier core is drawn in Magic (layout/soave_preamp.tcl, doc/preamp_layout.png), 234 by 233 um, with its
 pair as a two-row common centroid of 160 fingers with dummies in its own n-well. The macro's benches simulate its
 extraction with the parallel fingers joined into one instance each with m (scripts/merge_parallel.py), which
-signoff matches against the schematic. The ladder, the latches and the bias block are simulated from their
+signoff matches against the schematic. The ladder, the latches, the row clock and the bias block are simulated from their
 schematics with estimated wire loads.
 
 The macro has no feedback amplifier and no self-biased block: the preamplifier is open loop and every bias is a
