@@ -12,8 +12,7 @@ xdut vdda 0 vin vref outp outn vbp en enb soave_preamp
 
 * the next stage: the top netlist's 15 latches and its wire estimate on each output; the ladder taps stand as one
 * noiseless source at the outputs' common mode, since every tap lies within 35 mV of it, and the middle latch takes
-* the outputs crosswise on its tap pair, as in the top netlist. The ladder's output short, off, is left out: its
-* junctions add about 40 fF to each output's 4 pF.
+* the outputs crosswise on its tap pair, as in the top netlist
 xclock vdda 0 clk enb clkl soave_clock
 bcm cm 0 v = {(v(outp) + v(outn)) / 2}
 xlatch1 vdda 0 outp outn cm cm clkl 0 vdda vtrim vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda t1 soave_latch
