@@ -75,7 +75,8 @@ Ports and timing
    * - CAL
      - in
      - starts a calibration at the rising edge of CLK that registers it high after a registered low, with EN
-       registered high; synchronous to CLK, must change while CLK is high
+       registered high; synchronous to CLK, must change while CLK is high; run again after a change of temperature
+       or supply (see Calibration)
    * - CODE[3:0]
      - out
      - two's complement code, positive for VIN above VREF, registered on the rising edge of CLK
@@ -348,7 +349,8 @@ magnitude bit from 16 down, kept while the latch keeps its polarity at zero trim
 7 decisions then correct the result by one step, first at the trim found and then one step further out. After 2
 more clocks with the inputs back on the preamplifier READY follows the encoder again. The calibration takes 40
 clocks from CAL to READY when CAL rises with EN and 31 when the converter is awake. EN low during a calibration
-stops it and clears every trim. Trims are registers on VDDD, cleared by RST_N and held while EN is low.
+stops it and clears every trim. Trims are registers on VDDD, cleared by RST_N and kept through power-down, but a
+calibration holds only at the temperature and supplies at which it ran, so CAL must run again after either changes.
 
 The search tolerates a comparator whose decisions near its toggle point are random, because a single decision far
 from the toggle point is reliable and the votes correct what a noisy one leaves. In the encoder's bench, with each
@@ -400,9 +402,9 @@ drop out), with 0.5 mV as the goal, and the centre's sigma (doc/calibration_mism
 at 30 samples. Read from the two samples of each corner of the 256-clock runs just named, the residual sigma reached 0.82 mV at tt (5 comparators of
 15 over 0.5 mV) and 0.75 mV at ff_hot (one over), and one ramp step alone adds about 0.11 to 0.14 mV rms to each.
 
-The drift of the calibrated thresholds with temperature and supply, and the model's yield with the calibrated
-residuals (``make model-yield-calibrated``), have not run. The drift bench that drove every latch from a source of
-its own is retired, and a drift through VIN is not built.
+A calibration made at 27 C and 1.8 V and used at ff_hot has been seen to leave a missing code at the window centre
+on a mismatch sample of the macro through VIN; the same sample calibrated at ff_hot kept every code. The drift rows through VIN are not built, and the model's yield with the calibrated residuals (``make
+model-yield-calibrated``) has not run.
 
 Real-number model
 -----------------

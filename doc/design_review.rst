@@ -371,8 +371,9 @@ reaching its budget in three attempts. The others stay open, each with the fix t
      - serious
      - Open. make latch-offset-groups found the group: of 6.34 mV sigma of change per sample from ff at 27 C and
        1.8 V to ff_hot, the reset and clock devices carry 6.32 mV, and the regeneration pairs, which carry the
-       offset itself, only 0.77 mV (doc/notes/latch-offset-groups.rst). The reset devices are still to be resized
-       and CAL's re-run rule stated. The drift through VIN is not built.
+       offset itself, only 0.77 mV (doc/notes/latch-offset-groups.rst). The reset devices are still to be resized.
+       Calibrated at 27 C and 1.8 V and used at ff_hot, a mismatch sample of the macro through VIN lost code 0;
+       CAL must run again after a change of temperature or supply. The drift through VIN is not built.
      - make latch-offset-groups (30 seeds a group at four corners, doc/latch_offset_groups.rst); drift rows
        through VIN at ff_hot and ss_cold (to be built)
    * - C3

@@ -44,8 +44,9 @@ high, waits for READY's wake count, switches every latch's signal pair onto its 
 one node pair at the operating common mode, and searches each trim, sign first and then its five magnitude bits,
 one decision a step, before two votes of seven decisions correct the result by one step. READY stays low from the
 edge that registers CAL until 2 clocks after the inputs return, 40 clocks in all when CAL rises with EN. The
-trims are registers on VDDD, cleared by RST_N and held while EN is low, so a later EN wakes calibrated. Until a
-calibration has run the trims sit at zero and the converter works uncalibrated.
+trims are registers on VDDD, cleared by RST_N and kept through power-down, but a calibration holds only at the
+temperature and supplies at which it ran, so CAL must run again after either changes. Until a calibration has run
+the trims sit at zero and the converter works uncalibrated.
 In power-down every bias node is held: VBP and the tail gates at VDDA, the IBIAS diode's gate and the sinks' gate
 VSINK at VSSA.
 
