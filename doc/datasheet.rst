@@ -403,8 +403,9 @@ at 30 samples. Read from the two samples of each corner of the 256-clock runs ju
 15 over 0.5 mV) and 0.75 mV at ff_hot (one over), and one ramp step alone adds about 0.11 to 0.14 mV rms to each.
 
 A calibration made at 27 C and 1.8 V and used at ff_hot has been seen to leave a missing code at the window centre
-on a mismatch sample of the macro through VIN; the same sample calibrated at ff_hot kept every code. The drift rows through VIN are not built, and the model's yield with the calibrated residuals (``make
-model-yield-calibrated``) has not run.
+on a mismatch sample of the macro through VIN; the same sample calibrated at ff_hot kept every code. The drift rows
+through VIN are not built, and the model's yield with the calibrated residuals (``make model-yield-calibrated``)
+has not run.
 
 Real-number model
 -----------------
